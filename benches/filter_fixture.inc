@@ -1,0 +1,48 @@
+* ============================================================================
+* filter_fixture.inc    supplies, bias, pins and loads of lpf_top
+* ============================================================================
+* The bench defines the input sources (nodes in_p_src, in_n_src) and the
+* power-down drive (node pd_drive).
+
+.include ../circuits/lpf_top.spice
+.include ../circuits/fl_ind.spice
+
+.param code = 3
+.csparam corner_vdd = {vdd}
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+vsupply   vdd        0  {vdd}
+vbench    bench_vdd  0  {vdd}
+
+* ----------------------------------------------------------------------------
+* 100 ohm differential source, 1.65 V common mode
+* ----------------------------------------------------------------------------
+rsource_p  in_p_src  inp  50
+rsource_n  in_n_src  inn  50
+
+* ----------------------------------------------------------------------------
+* Bias current, 20 uA with 10 Mohm source impedance
+* ----------------------------------------------------------------------------
+ibias_src  bench_vdd  ibias  20u
+rbias_src  bench_vdd  ibias  10meg
+
+* ----------------------------------------------------------------------------
+* Static pins, each through 1 kohm
+* ----------------------------------------------------------------------------
+vtrim0  trim0_drive  0  {vdd*(code - 2*floor(code/2))}
+vtrim1  trim1_drive  0  {vdd*(floor(code/2) - 2*floor(code/4))}
+vtrim2  trim2_drive  0  {vdd*floor(code/4)}
+rtrim0  trim0_drive  trim0  1k
+rtrim1  trim1_drive  trim1  1k
+rtrim2  trim2_drive  trim2  1k
+rpd     pd_drive     pd     1k
+
+* ----------------------------------------------------------------------------
+* ADC sampling load
+* ----------------------------------------------------------------------------
+cload_p  outp  0  2p
+cload_n  outn  0  2p
+
+xdut  inp inn outp outn ibias pd trim0 trim1 trim2 vdd 0  lpf_top

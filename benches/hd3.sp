@@ -1,0 +1,26 @@
+hd3 bench: lpf_top with a 5 MHz, 300 mVpp differential tone
+* ============================================================================
+* hd3.sp    third harmonic of a coherent 5 MHz tone
+* ============================================================================
+* Two microseconds settle the filter, then ten whole cycles (2 us) are
+* written on a uniform 0.5 ns grid for the FFT of the post script.
+
+.include filter_fixture.inc
+
+vin_p     in_p_src  0  dc 1.65 sin(1.65 0.075 5e6 0 0 0)   ac 0.5
+vin_n     in_n_src  0  dc 1.65 sin(1.65 0.075 5e6 0 0 180) ac 0.5 180
+vpd       pd_drive  0  0
+
+.include trim_search.ctl
+
+.control
+let trim_code = $trim_best
+print trim_code
+tran 0.5n 4u 0 0.5n
+linearize v(outp) v(outn)
+let out_diff = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata hd3_wave.txt out_diff
+.endc
+.end

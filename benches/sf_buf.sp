@@ -1,0 +1,75 @@
+sf_buf bench: gain, bandwidth, input capacitance, HD3, supply current
+* ============================================================================
+* sf_buf.sp    source follower into 2 pF
+* ============================================================================
+
+.include ../circuits/sf_buf.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+vdd    vdd 0 {vdd}
+vddpd  vddpd 0 {vdd}
+vpd    pdhigh 0 {vdd}
+ibias  vdd vbsf 20u
+xnbias vbsf vbsf sbias 0 sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrbias sbias 0 0 rppd w=1u l=19u
+
+* ----------------------------------------------------------------------------
+* Follower under test, from a ladder-like 1 kOhm source
+* ----------------------------------------------------------------------------
+vin    src 0 dc 1.65 ac 1 sin(1.65 40m 5meg)
+rsrc   src in 1k
+xdut   in out vbsf 0 vdd 0 sf_buf
+cadc   out 0 2p
+
+* ----------------------------------------------------------------------------
+* Same, powered down with vbsf at vss
+* ----------------------------------------------------------------------------
+rsrcpd src inpd 1k
+xoff   inpd outpd 0 pdhigh vddpd 0 sf_buf
+cadcpd outpd 0 2p
+
+.control
+set num_threads=1
+save in out src i(vdd) i(vddpd) i(vin)
+
+* tone, 5 MHz, 80 mVpp
+tran 0.1n 2.2u 0 0.1n
+linearize v(out) i(vdd) i(vddpd)
+let window = time ge 0.2u
+let outw = v(out)*window
+let share = mean(window)
+let dc = mean(outw)/share
+let x = (v(out) - dc)*window
+let c1 = mean(x*cos(2*pi*5e6*time))
+let s1 = mean(x*sin(2*pi*5e6*time))
+let c3 = mean(x*cos(2*pi*15e6*time))
+let s3 = mean(x*sin(2*pi*15e6*time))
+let hd3 = 20*log10(sqrt(c3*c3 + s3*s3)/sqrt(c1*c1 + s1*s1))
+let idd = -mean(i(vdd)*window)/share*1e6
+let iddpd = -mean(i(vddpd)*window)/share*1e6
+echo hd3_dbc = $&hd3
+echo idd_ua = $&idd
+echo idd_pd_ua = $&iddpd
+echo out_v = $&dc
+
+* small signal
+ac dec 40 100k 2g
+let gain = v(out)/v(in)
+let gaindb = db(gain)
+meas ac gain_1m find gaindb at=1meg
+let gain_db = gain_1m
+let target = gain_1m - 3
+meas ac f3db_hz when gaindb=target fall=1
+let f3db_mhz = f3db_hz/1e6
+let yin = (v(src) - v(in))/1k/v(in)
+let cin = imag(yin)/(2*pi*frequency)
+meas ac cin_1m find cin at=1meg
+let cin_ff = cin_1m*1e15
+echo gain_db = $&gain_db
+echo f3db_mhz = $&f3db_mhz
+echo cin_ff = $&cin_ff
+.endc
+
+.end

@@ -1,0 +1,63 @@
+* ============================================================================
+* trim_search.ctl    27 C, 3.3 V trim code search of lpf_top
+* ============================================================================
+* Needs .csparam corner_vdd = {vdd} in the bench. Code 3 is run first, the
+* code that brings the -3 dB frequency to 24 MHz is estimated from it (the
+* capacitance is 0.780 + 0.0733 code of nominal), and that code and its
+* neighbour towards 24 MHz are run. The nearest of them is kept, and the
+* circuit is left at that code, at the corner's supply and temperature.
+* Every code runs in this one session, so a mismatch sample keeps its die.
+
+.control
+set corner_vdd = "$&corner_vdd"
+set trim_best = 3
+set trim_best_error = 1e30
+set trim_next = 3
+set trim_tried = ""
+
+repeat 3
+  alterparam code=$trim_next
+  alterparam vdd=3.3
+  reset
+  option temp=27
+  ac dec 40 1e6 60e6
+  let trim_gain = vdb(outp, outn)
+  meas ac trim_ref find trim_gain at=1e6
+  let trim_level = trim_ref - 3
+  meas ac trim_f3 when trim_gain=trim_level fall=1
+  let trim_error = abs(trim_f3 - 24e6)
+  echo trim_search code $trim_next f3 $&trim_f3
+  set trim_tried = "$trim_tried $trim_next"
+  if trim_error < $trim_best_error
+    set trim_best_error = "$&trim_error"
+    set trim_best = $trim_next
+  end
+
+  * next code: the estimate from this run, else the neighbour towards 24 MHz
+  let trim_estimate = floor(((0.780 + 0.0733*$trim_next)*trim_f3/24e6 - 0.780)/0.0733 + 0.5)
+  if trim_estimate < 0
+    let trim_estimate = 0
+  end
+  if trim_estimate > 7
+    let trim_estimate = 7
+  end
+  if trim_estimate = $trim_next
+    if trim_f3 > 24e6
+      let trim_estimate = $trim_next + 1
+    else
+      let trim_estimate = $trim_next - 1
+    end
+  end
+  set trim_next = "$&trim_estimate"
+  if $trim_next < 0
+    set trim_next = 0
+  end
+  if $trim_next > 7
+    set trim_next = 7
+  end
+end
+
+alterparam code=$trim_best
+alterparam vdd=$corner_vdd
+reset
+.endc

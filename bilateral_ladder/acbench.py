@@ -1,0 +1,67 @@
+# ============================================================================
+# acbench.py    trimmed AC response of lpf_top at one corner
+# ============================================================================
+# Run by the sign-off tool as the ac bench, from the project root, with
+# SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. The deck is the
+# filter fixture, the trim search of the other filter benches and one sweep
+# at the corner, all in one ngspice session, so that a mismatch sample is
+# the same die throughout. The response figures are measured here.
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import response
+from .tables import read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+ERRORS = re.compile(r"^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted", re.M)
+CODE = re.compile(r"^trim_code = (\S+)$", re.M)
+
+
+def deck(header, netlist, folder):
+    search = (BENCHES / "trim_search.ctl").read_text()
+    return "\n".join([
+        "* ac bench of lpf_top",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{BENCHES}/filter_fixture.inc"',
+        "vin_p in_p_src 0 dc 1.65 ac 0.5",
+        "vin_n in_n_src 0 dc 1.65 ac 0.5 180",
+        "vpd pd_drive 0 0",
+        search,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "ac dec 100 1e5 100e6",
+        "let gain = mag(v(outp) - v(outn))",
+        f"wrdata {folder}/response.txt gain",
+        "echo trim_code = $trim_best",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    (folder / "response.txt").unlink(missing_ok=True)
+    (folder / "ac.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder))
+
+    done = subprocess.run(["ngspice", "-b", str(folder / "ac.sp")], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "ac.log").write_text(log)
+    code = CODE.search(done.stdout)
+    if done.returncode != 0 or ERRORS.search(log) or not code:
+        sys.exit(f"ngspice failed; see {folder / 'ac.log'}")
+
+    table = read_table(folder / "response.txt", ["frequency", "gain"])
+    print(f"trim_code = {int(float(code[1]))}")
+    for name, value in response.figures(table["frequency"], table["gain"]).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,41 @@
+# ============================================================================
+# distortion.py    harmonic levels of a coherent tone
+# ============================================================================
+
+import numpy as np
+
+
+class DistortionError(ValueError):
+    pass
+
+
+def harmonic_amplitudes(time, signal, frequency, cycles, harmonics=(1, 3)):
+    """Amplitudes of the tone's harmonics over the last whole cycles of a uniform record."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 16:
+        raise DistortionError("time and signal need the same length, 16 points at least")
+    step = np.diff(time)
+    if np.any(step <= 0):
+        raise DistortionError("time must rise strictly")
+    if np.ptp(step) > 1e-6 * step.mean():
+        raise DistortionError("the record is not uniform in time; linearize it first")
+
+    # whole cycles that end on the last sample
+    period = 1.0 / frequency
+    per_cycle = period / step.mean()
+    count = round(per_cycle * cycles)
+    if abs(per_cycle * cycles - count) > 1e-6 * count:
+        raise DistortionError(f"the time step does not divide {cycles} cycles of {frequency:g} Hz")
+    if count > time.size - 1:
+        raise DistortionError(f"the record holds {(time[-1] - time[0]) / period:.2f} cycles, {cycles} needed")
+
+    window = signal[-count:] - signal[-count:].mean()
+    phase = 2 * np.pi * np.arange(count) / per_cycle
+    return {order: float(2 * abs(np.sum(window * np.exp(-1j * order * phase))) / count) for order in harmonics}
+
+
+def hd3_dbc(time, signal, frequency, cycles):
+    levels = harmonic_amplitudes(time, signal, frequency, cycles)
+    if levels[1] <= 0:
+        raise DistortionError("no fundamental in the record")
+    return 20 * np.log10(max(levels[3], 1e-30) / levels[1])

@@ -1,0 +1,205 @@
+* ============================================================================
+* bias_gen.spice    filtered bias lines, vcm and fast-settle
+* ============================================================================
+* Every MOS is one finger per 16 um or less, with as = ad = W x 0.34u and
+* ps = pd = 2 (W + ng x 0.34u).
+
+.subckt bias_gen ibias pd vbn vbnc vbp vbpc vcmb vbsf vcm vdd vss
+
+* ----------------------------------------------------------------------------
+* Reference diode at the pin
+* ----------------------------------------------------------------------------
+* Every branch is fed forward from this diode, so there is no loop with an
+* off state and no start-up circuit is needed.
+xmref    ibias  ibias  sref   vss  sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrref    sref   vss    vss    rppd w=1u l=19u
+
+* ----------------------------------------------------------------------------
+* Load bias, vbp diode of four units
+* ----------------------------------------------------------------------------
+* The feeds run at about 2.2 V drain against 1 V at the pin, which adds 4%
+* at tt, so their width is trimmed by that much.
+xmpf     praw   ibias  fps    vss  sg13_hv_nmos w=15.4u l=1u  as=5.24p ad=5.24p ps=31.5u pd=31.5u
+xrpf     fps    vss    vss    rppd w=4u l=19u
+xrpd     vdd    pds    vss    rppd w=4u l=19u
+xmpd     praw   praw   pds    vdd  sg13_hv_pmos w=64u  l=1u   ng=4 as=21.8p ad=21.8p ps=131u pd=131u
+
+* ----------------------------------------------------------------------------
+* Tail bias, vbn diode of four units
+* ----------------------------------------------------------------------------
+xrnf     vdd    fns    vss    rppd w=4u l=19u
+xmnf     nraw   praw   fns    vdd  sg13_hv_pmos w=64u  l=1u   ng=4 as=21.8p ad=21.8p ps=131u pd=131u
+xmnd     nraw   nraw   nds    vss  sg13_hv_nmos w=16u  l=1u   as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xrnd     nds    vss    vss    rppd w=4u l=19u
+
+* ----------------------------------------------------------------------------
+* Cascode levels, two units each
+* ----------------------------------------------------------------------------
+* A cascode-sized diode over 0.4 V of rppd puts the unit drain 0.4 V from
+* its rail at every corner.
+xmcf     pcraw  ibias  cfs    vss  sg13_hv_nmos w=7.7u l=1u   as=2.62p ad=2.62p ps=16.1u pd=16.1u
+xrcf     cfs    vss    vss    rppd w=2u l=19u
+xrcd     vdd    cds    vss    rppd w=2u l=76u
+xmcd     pcraw  pcraw  cds    vdd  sg13_hv_pmos w=32u  l=0.5u ng=2 as=10.9p ad=10.9p ps=65.4u pd=65.4u
+
+xrgf     vdd    gfs    vss    rppd w=2u l=19u
+xmgf     ncraw  praw   gfs    vdd  sg13_hv_pmos w=32u  l=1u   ng=2 as=10.9p ad=10.9p ps=65.4u pd=65.4u
+xmgd     ncraw  ncraw  gds    vss  sg13_hv_nmos w=8u   l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xrgd     gds    vss    vss    rppd w=2u l=76u
+
+* ----------------------------------------------------------------------------
+* Fast replica, on from pd falling until just after the shot
+* ----------------------------------------------------------------------------
+* Three times the units of the main diodes (six for vbpc, whose 0.4 V of
+* degeneration makes it the slowest line), at the same unit density, so the
+* replica lines land where the main ones settle. The NMOS feeds are switched
+* at their gates and the PMOS feeds at their drains, so that no switch drop
+* takes feed current.
+xsir     ibias  boost  ibrep  vss  sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkir     ibrep  boostb vss    vss  sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xmpfr    prep   ibrep  pfrs   vss  sg13_hv_nmos w=46.2u l=1u  ng=3 as=15.7p ad=15.7p ps=94.4u pd=94.4u
+xrpfr    pfrs   vss    vss    rppd w=12u l=19u
+xrpdr    vdd    pdrs   vss    rppd w=12u l=19u
+xmpdr    prep   prep   pdrs   vdd  sg13_hv_pmos w=192u l=1u   ng=12 as=65.3p ad=65.3p ps=392u pd=392u
+
+xrnfr    vdd    nfrs   vss    rppd w=12u l=19u
+xmnfr    nfr    prep   nfrs   vdd  sg13_hv_pmos w=192u l=1u   ng=12 as=65.3p ad=65.3p ps=392u pd=392u
+xsnfr    nfr    boost  nrep   vss  sg13_hv_nmos w=8u   l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmndr    nrep   nrep   ndrs   vss  sg13_hv_nmos w=48u  l=1u   ng=3 as=16.3p ad=16.3p ps=98u pd=98u
+xrndr    ndrs   vss    vss    rppd w=12u l=19u
+
+xmcfr    pcrep  ibrep  cfrs   vss  sg13_hv_nmos w=46.2u l=1u  ng=3 as=15.7p ad=15.7p ps=94.4u pd=94.4u
+xrcfr    cfrs   vss    vss    rppd w=12u l=19u
+xrcdr    vdd    cdrs   vss    rppd w=12u l=76u
+xmcdr    pcrep  pcrep  cdrs   vdd  sg13_hv_pmos w=192u l=0.5u ng=12 as=65.3p ad=65.3p ps=392u pd=392u
+
+xrgfr    vdd    gfrs   vss    rppd w=6u l=19u
+xmgfr    gfr    prep   gfrs   vdd  sg13_hv_pmos w=96u  l=1u   ng=6 as=32.6p ad=32.6p ps=196u pd=196u
+xsgfr    gfr    boost  ncrep  vss  sg13_hv_nmos w=8u   l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmgdr    ncrep  ncrep  gdrs   vss  sg13_hv_nmos w=24u  l=0.5u ng=2 as=8.16p ad=8.16p ps=49.4u pd=49.4u
+xrgdr    gdrs   vss    vss    rppd w=6u l=76u
+
+* ----------------------------------------------------------------------------
+* Line filters
+* ----------------------------------------------------------------------------
+* About 200 kHz with the loads on each line.
+xfn      nraw   vbn    vss    rppd w=0.5u l=312u
+xcn      vbn    vss    cap_cmim w=26u l=26u
+xfs      nraw   vbsf   vss    rppd w=0.5u l=786u
+xcs      vbsf   vss    cap_cmim w=26u l=26u
+xfnc     ncraw  vbnc   vss    rppd w=0.5u l=520u
+xcnc     vbnc   vss    cap_cmim w=26u l=26u
+xfp      praw   vbp    vss    rppd w=0.5u l=224u
+xcp      vbp    vdd    cap_cmim w=26u l=26u
+xfpc     pcraw  vbpc   vss    rppd w=0.5u l=393u
+xcpc     vbpc   vdd    cap_cmim w=26u l=26u
+xfm      praw   vcmb   vss    rppd w=0.5u l=786u
+xcm      vcmb   vdd    cap_cmim w=26u l=26u
+
+* ----------------------------------------------------------------------------
+* Common-mode divider
+* ----------------------------------------------------------------------------
+xmvt     vtop   pd     vdd    vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrvt     vtop   vcm    vss    rppd w=0.5u l=982u
+xrvb     vcm    vss    vss    rppd w=0.5u l=982u
+xcv      vcm    vss    cap_cmim w=32u l=32u
+
+* ----------------------------------------------------------------------------
+* Power-down logic and one-shot
+* ----------------------------------------------------------------------------
+xmi1p    pdb    pd     vdd    vdd  sg13_hv_pmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmi1n    pdb    pd     vss    vss  sg13_hv_nmos w=1u  l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xrd      pdb    dly    vss    rppd w=0.5u l=471u
+xcd      dly    vss    cap_cmim w=32u l=32u
+
+xmi2p    dlyb   dly    vdd    vdd  sg13_hv_pmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmi2n    dlyb   dly    vss    vss  sg13_hv_nmos w=1u  l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmi3p    dlyo   dlyb   vdd    vdd  sg13_hv_pmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmi3n    dlyo   dlyb   vss    vss  sg13_hv_nmos w=1u  l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* shot is high from pd falling until the delayed pdb arrives
+xmo1p    orm    pd     vdd    vdd  sg13_hv_pmos w=8u  l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmo2p    shot   dlyo   orm    vdd  sg13_hv_pmos w=8u  l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmo1n    shot   pd     vss    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmo2n    shot   dlyo   vss    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmi4p    shotb  shot   vdd    vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmi4n    shotb  shot   vss    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* boost outlasts the shot by about 20 ns, so the replica is switched off
+* only after the lines have been handed back to the filters
+xrd2     dlyo   dly2   vss    rppd w=0.5u l=118u
+xcd2     dly2   vss    cap_cmim w=18u l=18u
+xmi5p    dly2b  dly2   vdd    vdd  sg13_hv_pmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmi5n    dly2b  dly2   vss    vss  sg13_hv_nmos w=1u  l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmi6p    dlyl   dly2b  vdd    vdd  sg13_hv_pmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmi6n    dlyl   dly2b  vss    vss  sg13_hv_nmos w=1u  l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmb1p    brm    pd     vdd    vdd  sg13_hv_pmos w=8u  l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmb2p    boost  dlyl   brm    vdd  sg13_hv_pmos w=8u  l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmb1n    boost  pd     vss    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb2n    boost  dlyl   vss    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmi7p    boostb boost  vdd    vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmi7n    boostb boost  vss    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ----------------------------------------------------------------------------
+* Filter bypass during the shot
+* ----------------------------------------------------------------------------
+xbn      nrep   shot   vbn    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbs      nrep   shot   vbsf   vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbnc     ncrep  shot   vbnc   vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbp      prep   shotb  vbp    vdd  sg13_hv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+xbpc     pcrep  shotb  vbpc   vdd  sg13_hv_pmos w=8u  l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xbpcn    pcrep  shot   vbpc   vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbm      prep   shotb  vcmb   vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* half-size dummies take back the switch charge on the line side
+xdn      vbn    shotb  vbn    vss  sg13_hv_nmos w=1u  l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xds      vbsf   shotb  vbsf   vss  sg13_hv_nmos w=1u  l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdnc     vbnc   shotb  vbnc   vss  sg13_hv_nmos w=1u  l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdp      vbp    shot   vbp    vdd  sg13_hv_pmos w=6u  l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xdpc     vbpc   shot   vbpc   vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdpcn    vbpc   shotb  vbpc   vss  sg13_hv_nmos w=1u  l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdm      vcmb   shot   vcmb   vdd  sg13_hv_pmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* vcm helper divider, same ratio as the main one. The tap is released at
+* the end of the shot, ahead of the helper supply, and the idle helper is
+* held at vss rather than left floating.
+xmht     htop   boostb vdd    vdd  sg13_hv_pmos w=12u  l=0.5u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+xrht     htop   hmid   vss    rppd w=1u l=50u
+xrhb     hmid   hbot   vss    rppd w=1u l=50u
+xmhb     hbot   boost  vss    vss  sg13_hv_nmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtvn     hmid   shot   vcm    vss  sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtvp     hmid   shotb  vcm    vdd  sg13_hv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkh      hmid   boostb vss    vss  sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ----------------------------------------------------------------------------
+* Power-down clamps
+* ----------------------------------------------------------------------------
+xkin     ibias  pd     vss    vss  sg13_hv_nmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xkn      vbn    pd     vss    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xks      vbsf   pd     vss    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xknc     vbnc   pd     vss    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkv      vcm    pd     vss    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkp      vbp    pdb    vdd    vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xkpc     vbpc   pdb    vdd    vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xkm      vcmb   pdb    vdd    vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ----------------------------------------------------------------------------
+* Wire-load estimates
+* ----------------------------------------------------------------------------
+cwref    ibias  vss  20f
+cwn      nraw   vss  15f
+cwp      praw   vss  15f
+cwnc     ncraw  vss  10f
+cwpc     pcraw  vss  10f
+cwshot   shot   vss  20f
+cwshotb  shotb  vss  20f
+cwprep   prep   vss  20f
+cwnrep   nrep   vss  20f
+cwibrep  ibrep  vss  10f
+cwboost  boost  vss  30f
+cwboostb boostb vss  30f
+cwpdb    pdb    vss  15f
+
+.ends bias_gen

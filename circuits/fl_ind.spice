@@ -1,0 +1,46 @@
+* ============================================================================
+* fl_ind.spice    floating inductor, gyrator of two gm_cells
+* ============================================================================
+* L = CL/Gm^2 with CL = cnode/2 across node pair C (cp, cn). Cell A senses
+* a-b onto pair C; cell B, driven from pair C, draws current out of a and
+* into b. gm_cell drives current into outp when inp rises, so cell B's outn
+* lands on a: the opposite wiring gives a negative inductor.
+
+.subckt fl_ind a b t0 t1 t2 vcm vcmb vbn vbnc vbp vbpc pd pdb vdd vss
++ cnode=6.97p cpar_c=0.17p
+
+* ----------------------------------------------------------------------------
+* Gyrator
+* ----------------------------------------------------------------------------
+xcell_a  a  b  cp cn vcmfb_a vbn vbnc vbp vbpc pd vdd vss  gm_cell
+xcell_b  cp cn b  a  vcmb    vbn vbnc vbp vbpc pd vdd vss  gm_cell
+
+* cell B has no CMFB of its own: its outputs carry the ladder's signal
+xcmfb    cp cn vcm vcmfb_a vbn pd vdd vss  cmfb_amp
+
+* ----------------------------------------------------------------------------
+* Node pair C, trimmed with the ladder
+* ----------------------------------------------------------------------------
+xcap_p   cp vss t0 t1 t2 vss  trim_cap  cnom={cnode} cpar={cpar_c}
+xcap_n   cn vss t0 t1 t2 vss  trim_cap  cnom={cnode} cpar={cpar_c}
+
+* ----------------------------------------------------------------------------
+* Power-down hold of b at a
+* ----------------------------------------------------------------------------
+* N2 has no DC path of its own, so b is shorted to a in power-down. The
+* short is released by vbn itself, once the tail bias has risen past an
+* NMOS threshold, and not by pd, which falls before the cells are biased.
+xhold_pu   hold pdb vdd vdd  sg13_hv_pmos  w=1u l=0.5u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_det  hold vbn vss vss  sg13_hv_nmos  w=1u l=1u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_sw   a    hold b   vss sg13_hv_nmos  w=4u l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ----------------------------------------------------------------------------
+* Wire-load estimates
+* ----------------------------------------------------------------------------
+cwire_a     a       vss  30f
+cwire_b     b       vss  30f
+cwire_cp    cp      vss  25f
+cwire_cn    cn      vss  25f
+cwire_cmfb  vcmfb_a vss  10f
+cwire_hold  hold    vss  5f
+.ends fl_ind

@@ -1,0 +1,91 @@
+==============================
+Design failures and their fixes
+==============================
+
+Each failure met while the first cut was built is kept here with its cause
+and its fix. The runs named are hand runs of the block benches at the corner
+given, unless a sign-off run is named.
+
+1. Follower gain of the first gm_cell
+=====================================
+
+The first gm_cell held each NMOS input in a super source follower, and its Gm
+came out at 0.77/R. The input's bulk must stay on VSS in this process, so body
+effect leaves the follower a gain of gm/(gm + gmb), about 0.82, before the
+loop's own error. R was shortened to 1.52 kohm to reach 500 uS at tt, and Gm
+then moved 4.6% from -40 to 125 C against the rppd's 2.8%.
+
+2. Bandwidth of the first gm_cell
+=================================
+
+The same cell's local loop crossed unity at 74 MHz, so its Gm lagged about
+18 degrees at 24 MHz. Two such cells in a gyrator make an inductor of
+negative Q (-4 at 5 MHz, -0.9 at 18 MHz), and the whole filter oscillated in
+common mode after power-down release: both ladder halves swung between 0.7
+and 2.6 V. A ladder model with one Gm pole showed that the pole must lie
+above about 1 GHz, or be cancelled by a lead zero to within 30%, for the
+ripple to stay under 0.6 dB.
+
+3. Operating point of the filter
+================================
+
+With the slow gm_cell, ngspice found no operating point for the whole
+filter: gmin stepping, source stepping and the transient fallback all failed,
+while a half ladder whose N2 node was held by a bench source converged. With
+ideal transconductors in place of gm_cell the same netlist converged at once,
+so the cause lay in the cell and not in the ladder's floating N2 nodes.
+
+4. Slow bias lines
+==================
+
+Currents of 20 to 80 uA cannot slew the 7 to 10 pF of gate load on the bias
+lines within 0.5 us. A replica with three times the units (six for vbpc)
+drives the lines during a one-shot after PD falls, and is then handed back to
+the filtered lines.
+
+5. Glitch at the end of fast-settle
+===================================
+
+Extra legs placed in parallel on the main bias nodes switched off out of step,
+because their gate drives differ, and threw 0.1 to 0.2 V onto the raw nodes
+(about 5 mV on the lines). The replica now sits on nodes of its own and is
+turned off only after the bypass switches have opened.
+
+6. Replica vbpc low at ss_cold
+==============================
+
+A drain switch in the replica's NMOS feed took 0.12 V of headroom from vbpc
+at ss_cold. The feed is now switched at its gate, so no switch carries feed
+current.
+
+7. vcm step at the end of fast-settle
+=====================================
+
+The vcm helper's two end switches opened a few nanoseconds apart and pushed
+vcm up by 40 mV. A separate tap switch now opens first, and the idle helper is
+clamped to VSS.
+
+8. Possible off state of bias_gen
+=================================
+
+A vbp feed cascoded from vbnc, while vbnc was fed from vbp, could hold every
+line off. Every feed is now uncascoded and fed forward from the IBIAS diode,
+with its width trimmed for the drain-voltage difference.
+
+9. Narrow trim switches
+=======================
+
+The floating C2 switches were sized at ss_cold with typical cmim and gave
+R_on x C_unit of 0.106 ns at ss_cold and 0.14 ns at ss_hot, because the wcs
+corners raise cmim by 10% and the switch is weakest hot. They are sized at
+ss_hot with cmim at +10% (150 um per pF of unit), and the grounded switches at
+28 um per pF.
+
+10. Trim lines driven through 1 kohm
+====================================
+
+In the trim_cap bench, three banks that shared trim lines through 1 kohm
+coupled signal from one bank into the next through the switch gates, and the
+floating bank showed a negative Q. The lines need the low output resistance
+of ctrl's drivers, so every bench that holds trim banks drives them through
+ctrl or through 200 ohm.
