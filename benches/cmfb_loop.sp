@@ -4,7 +4,8 @@ cmfb_loop bench: CMFB loop of a floating inductor, broken at vcmfb
 * ============================================================================
 * One half of the ladder around a floating inductor drawn out of its
 * parts, so that the probe can sit between cmfb_amp and cell A's vcmfb.
-* Half of RL goes to a 1.65 V bench source in place of the other half.
+* Half of RL goes to a 1.65 V bench source in place of the other half,
+* and the CMFB takes the source's 1.65 V as its reference, as in lpf_top.
 
 .param probe_v = 0
 .param probe_i = 0
@@ -30,7 +31,7 @@ rtrim2     trim2_drive  trim2  1k
 * switch gates couple signal from one bank into the next
 xctrl  pd_pin trim0 trim1 trim2 pd pdb t0 t1 t2 vdd 0  ctrl
 
-xbias  ibias pd vbn vbnc vbp vbpc vcmb vbsf vcm vdd 0  bias_gen
+xbias  ibias pd vbn vbnc vbp vbpc vcmb vbsf vcm_div vdd 0  bias_gen
 
 * ----------------------------------------------------------------------------
 * Half ladder
@@ -51,7 +52,7 @@ cload     out 0  2p
 * ----------------------------------------------------------------------------
 xcell_a   a  b  cp cn probe_y vbn vbnc vbp vbpc pd vdd 0  gm_cell
 xcell_b   cp cn b  a  vcmb    vbn vbnc vbp vbpc pd vdd 0  gm_cell
-xcmfb     cp cn vcm probe_x vbn pd vdd 0  cmfb_amp
+xcmfb     cp cn src probe_x vbn pd vdd 0  cmfb_amp
 xcap_p    cp 0 t0 t1 t2 0  trim_cap  cnom=6.97p cpar=0.17p
 xcap_n    cn 0 t0 t1 t2 0  trim_cap  cnom=6.97p cpar=0.17p
 vprobe    probe_y probe_x  dc 0 ac {probe_v}

@@ -5,7 +5,8 @@ port bench: floating inductor impedance at 5 MHz against C/Gm^2
 * Port a is driven by an AC current with b held at 1.65 V, and 2 kohm
 * from a to 1.65 V carries cell B's common-mode error. L comes from the
 * imaginary part of the inductor's admittance, Q from its ratio to the
-* real part. The drawn CL is a third trim_cap with the same code.
+* real part. The drawn CL is a third trim_cap with the same code. The
+* CMFB takes the ladder's 1.65 V as its reference, as in lpf_top.
 
 .include ../circuits/fl_ind.spice
 
@@ -33,7 +34,7 @@ rtrim2     trim2_drive  trim2  1k
 * switch gates couple signal from one bank into the next
 xctrl  pd_pin trim0 trim1 trim2 pd pdb t0 t1 t2 vdd 0  ctrl
 
-xbias  ibias pd vbn vbnc vbp vbpc vcmb vbsf vcm vdd 0  bias_gen
+xbias  ibias pd vbn vbnc vbp vbpc vcmb vbsf vcm_div vdd 0  bias_gen
 
 * ----------------------------------------------------------------------------
 * Lone gm_cell, 1 V differential AC, outputs into 1.65 V meters
@@ -54,7 +55,7 @@ iport    0      a  dc 0 ac 1
 rport    a      port_cm  2k
 vport_cm port_cm 0  1.65
 vport_b  b      0  1.65
-xl  a b t0 t1 t2 vcm vcmb vbn vbnc vbp vbpc pd pdb vdd 0  fl_ind  cnode={cnode} cpar_c={cpar_c}
+xl  a b t0 t1 t2 port_cm vcmb vbn vbnc vbp vbpc pd pdb vdd 0  fl_ind  cnode={cnode} cpar_c={cpar_c}
 
 * ----------------------------------------------------------------------------
 * Drawn CL alone
@@ -63,6 +64,8 @@ vcap  cap_top  0  dc 1.65 ac 1
 xcap  cap_top 0 t0 t1 t2 0  trim_cap  cnom={cnode} cpar={cpar_c}
 
 .control
+* the lone cell and the pinned port settle only with a finer transient op
+optran 0 0 0 2n 3u 0
 alterparam code=3
 reset
 ac lin 1 5e6 5e6

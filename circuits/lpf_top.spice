@@ -16,7 +16,18 @@
 * Control and bias
 * ----------------------------------------------------------------------------
 xctrl  pd trim0 trim1 trim2 pdi pdb t0 t1 t2 vdd vss  ctrl
-xbias  ibias pdi vbn vbnc vbp vbpc vcmb vbsf vcm vdd vss  bias_gen
+xbias  ibias pdi vbn vbnc vbp vbpc vcmb vbsf vcm_div vdd vss  bias_gen
+
+* ----------------------------------------------------------------------------
+* Common-mode reference of node pair C
+* ----------------------------------------------------------------------------
+* The CMFBs hold pair C at the input common mode, taken at the pins through
+* 2 x 100 kohm, so that both cells of each gyrator sit at the ladder's level
+* at every supply. bias_gen's vdd/2 (vcm_div) sits 150 mV off at 3.0 V and
+* moved L by 9% at ss_hot, so it is left unused.
+xrcm_p  inp vcm vss  rppd  w=0.5u l=192u
+xrcm_n  inn vcm vss  rppd  w=0.5u l=192u
+xccm    vcm vss      cap_cmim  w=36u l=36u
 
 * ----------------------------------------------------------------------------
 * Source terminations, 1.95 kohm rppd per side

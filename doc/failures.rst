@@ -29,11 +29,15 @@ ripple to stay under 0.6 dB.
 3. Operating point of the filter
 ================================
 
-With the slow gm_cell, ngspice found no operating point for the whole
-filter: gmin stepping, source stepping and the transient fallback all failed,
-while a half ladder whose N2 node was held by a bench source converged. With
-ideal transconductors in place of gm_cell the same netlist converged at once,
-so the cause lay in the cell and not in the ladder's floating N2 nodes.
+ngspice found no operating point for the whole filter by Newton iteration,
+gmin stepping or source stepping, with the slow gm_cell and with the fast one
+alike, while a half ladder whose N2 node was held by a bench source converged
+and ideal transconductors converged at once. The gyrators' DC loop gain is
+the cause. Every operating point is now 3 us of transient from rest (ngspice's
+optran with Newton, gmin and source stepping off), which settles to the same
+state as 10 us. A failed Newton iteration before the transient spoiled it,
+and a supply ramp left bias_gen's filtered lines unsettled, so neither is
+used. The port bench needs 2 ns steps in that transient.
 
 4. Slow bias lines
 ==================
@@ -89,3 +93,22 @@ coupled signal from one bank into the next through the switch gates, and the
 floating bank showed a negative Q. The lines need the low output resistance
 of ctrl's drivers, so every bench that holds trim banks drives them through
 ctrl or through 200 ohm.
+
+11. CMFB reference at vdd/2
+===========================
+
+bias_gen's vcm is vdd/2, 1.5 V at a 3.0 V supply, while the ladder sits at
+the source's 1.65 V. Cell A's outputs and cell B's inputs then sat 150 mV
+below the ladder, their Gm differed from a lone cell's, and the inductance
+missed C/Gm^2 by 8.6% at ss_hot. The CMFBs now take the input common mode,
+from INP and INN through 2 x 100 kohm, and the inductance is within 2.8% at
+every corner.
+
+12. Trim search in power-down
+=============================
+
+In the wake and cmfb_start benches PD starts high, and the transient
+operating point takes a source's level at time zero. The trim search ran on
+the powered-down filter and picked code 0. PD is now low for the search and
+set high only for the transients.
+
