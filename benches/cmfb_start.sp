@@ -26,6 +26,9 @@ vpd       pd_drive  0  dc 0 pulse({pd_start} 0 {release} 5n 5n 1 2)
 let trim_code = $trim_best
 print trim_code
 alterparam pd_start=$corner_vdd
+
+* the powered-down start with the held nodes needs a finer transient op
+optran 0 0 0 2n 3u 0
 set start_worst = 0
 
 foreach start_rail $corner_vdd 0

@@ -7,6 +7,9 @@
 * T = (Tv Ti - 1)/(Tv + Ti + 2), which holds for a loop loaded both ways.
 
 .control
+* the open loops settle only with a finer transient op
+optran 0 0 0 2n 3u 0
+
 alterparam probe_v=1
 alterparam probe_i=0
 reset

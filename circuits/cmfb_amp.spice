@@ -35,12 +35,17 @@ xmt2     tc2    vbn    ts2    vss  sg13_hv_nmos w=8u   l=1u   as=2.72p ad=2.72p 
 xrt2     ts2    vss    vss    rppd w=2u l=19u
 
 * ----------------------------------------------------------------------------
-* Loads, two PU units each
+* Loads, two PU units a side
 * ----------------------------------------------------------------------------
-* The vcm sides sum to exactly two units at balance, so vcmfb sits at the
-* vbp level. The signal side has its own diode only to match drain voltages.
-xrlr     vdd    lrs    vss    rppd w=2u l=19u
-xmlr     vcmfb  vcmfb  lrs    vdd  sg13_hv_pmos w=32u  l=1u   ng=2 as=10.9p ad=10.9p ps=65.4u pd=65.4u
+* The signal side's diode (2 PU) feeds a 1.5 PU copy into vcmfb, and the vcm
+* side keeps a 0.5 PU diode. At balance that diode carries its unit current,
+* so vcmfb sits at the vbp level, while a common-mode step moves it 7 times
+* as far as a 2 PU diode alone would. The gain holds pair C within a few mV
+* of vcm against cell A's own imbalance.
+xrlr     vdd    lrs    vss    rppd w=0.5u l=19u
+xmlr     vcmfb  vcmfb  lrs    vdd  sg13_hv_pmos w=8u   l=1u        as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xrlm     vdd    lms    vss    rppd w=1.5u l=19u
+xmlm     vcmfb  sum    lms    vdd  sg13_hv_pmos w=24u  l=1u   ng=2 as=8.16p ad=4.56p ps=49.4u pd=24.8u
 xrls     vdd    lss    vss    rppd w=2u l=19u
 xmls     sum    sum    lss    vdd  sg13_hv_pmos w=32u  l=1u   ng=2 as=10.9p ad=10.9p ps=65.4u pd=65.4u
 

@@ -25,14 +25,19 @@ xcap_p   cp vss t0 t1 t2 vss  trim_cap  cnom={cnode} cpar={cpar_c}
 xcap_n   cn vss t0 t1 t2 vss  trim_cap  cnom={cnode} cpar={cpar_c}
 
 * ----------------------------------------------------------------------------
-* Power-down hold of b at a
+* Power-down hold of b and of pair C at a
 * ----------------------------------------------------------------------------
-* N2 has no DC path of its own, so b is shorted to a in power-down. The
-* short is released by vbn itself, once the tail bias has risen past an
-* NMOS threshold, and not by pd, which falls before the cells are biased.
+* N2 has no DC path of its own, so b is shorted to a in power-down. Pair C
+* is held at a too, so that the CMFB starts near its level rather than
+* slewing 7 pF from a rail with the 20 uA trim of cell A. The holds are
+* released by vbn itself, once the tail bias has risen past an NMOS
+* threshold, and not by pd, which falls before the cells are biased.
 xhold_pu   hold pdb vdd vdd  sg13_hv_pmos  w=1u l=0.5u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhold_det  hold vbn vss vss  sg13_hv_nmos  w=1u l=1u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhold_sw   a    hold b   vss sg13_hv_nmos  w=4u l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 2 kohm on, 20 ns with 7 pF behind RS
+xhold_cp   a    hold cp  vss sg13_hv_nmos  w=2u l=0.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhold_cn   a    hold cn  vss sg13_hv_nmos  w=2u l=0.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ----------------------------------------------------------------------------
 * Wire-load estimates

@@ -1,6 +1,6 @@
-==============================
+===============================
 Design failures and their fixes
-==============================
+===============================
 
 Each failure met while the first cut was built is kept here with its cause
 and its fix. The runs named are hand runs of the block benches at the corner
@@ -111,4 +111,17 @@ In the wake and cmfb_start benches PD starts high, and the transient
 operating point takes a source's level at time zero. The trim search ran on
 the powered-down filter and picked code 0. PD is now low for the search and
 set high only for the transients.
+
+13. Slow and offset common mode of pair C
+=========================================
+
+Started from a rail, pair C was slewed by the 20 uA trim part of cell A and
+was still up to 237 mV from vcm 1 us after PD fell. Once settled it sat 35 to
+57 mV off, because the CMFB's diode load gave a gain near 1 against cell A's
+own few-microampere imbalance. Pair C is now held at N1 in power-down by the
+same switch signal as N2, and the CMFB's vcm-side load is a 0.5 PU diode
+beside a 1.5 PU copy of the signal side, which raises its gain seven times.
+The error 1 us after release is 7 to 15 mV and the CMFB keeps 58 degrees of
+phase margin. The powered-down start then needed 2 ns steps in the transient
+operating point, as did the open loops of gm_loop and cmfb_loop.
 

@@ -49,17 +49,17 @@ datasheet in doc/ gives every corner.
 | Row | Limit | tt | Status |
 |---|---|---|---|
 | -3 dB frequency | 21.6 to 26.4 MHz | 24.16 MHz | met, schematic |
-| Passband ripple to 18 MHz | at most 0.6 dB | 0.222 dB | met, schematic |
-| Attenuation at 40 MHz | at least 17 dB | 27.4 dB | met, schematic |
-| Gain at 1 MHz | at least -10 dB | -7.58 dB | met, schematic |
-| HD3, 5 MHz, 300 mVpp | at most -40 dBc | -110 dBc | met, schematic |
+| Passband ripple to 18 MHz | at most 0.6 dB | 0.207 dB | met, schematic |
+| Attenuation at 40 MHz | at least 17 dB | 27.3 dB | met, schematic |
+| Gain at 1 MHz | at least -10 dB | -7.59 dB | met, schematic |
+| HD3, 5 MHz, 300 mVpp | at most -40 dBc | -105 dBc | met, schematic |
 | Input-referred noise, 1 to 20 MHz | at most 200 uVrms | 217 uVrms | missed, schematic |
-| Wake error 1.5 us after PD falls | at most 0.5 dB | 0.003 dB | met, schematic |
+| Wake error 1.5 us after PD falls | at most 0.5 dB | below 0.001 dB | met, schematic |
 | Supply current at 3.3 V, 27 C | at most 6.5 mA | 4.63 mA | met, schematic |
 | Local loop phase margin | at least 45 deg | 60.6 deg | met, schematic |
-| CMFB phase margin | at least 45 deg | 85.0 deg | met, schematic |
-| CMFB common-mode error 1 us after PD | at most 20 mV | 46.9 mV | missed, schematic |
-| Inductance against C/Gm^2 at 5 MHz | at most 5% | 2.28% | met, schematic |
+| CMFB phase margin | at least 45 deg | 60.7 deg | met, schematic |
+| CMFB common-mode error 1 us after PD | at most 20 mV | 9.4 mV | met, schematic |
+| Inductance against C/Gm^2 at 5 MHz | at most 5% | 2.43% | met, schematic |
 | Model -3 dB frequency against the transistors | at most 3% | not built | open |
 
 The last sign-off run ended SIGNOFF OPEN: every failed item is on the pending
