@@ -35,7 +35,7 @@ xcap_n   cn vss t0 t1 t2 vss  trim_cap  cnom={cnode} cpar={cpar_c}
 xhold_pu   hold pdb vdd vdd  sg13_hv_pmos  w=1u l=0.5u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhold_det  hold vbn vss vss  sg13_hv_nmos  w=1u l=1u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhold_sw   a    hold b   vss sg13_hv_nmos  w=4u l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2 kohm on, 20 ns with 7 pF behind RS
+* about 2 kohm on, so 7 pF behind RS settles in some 30 ns
 xhold_cp   a    hold cp  vss sg13_hv_nmos  w=2u l=0.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xhold_cn   a    hold cn  vss sg13_hv_nmos  w=2u l=0.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

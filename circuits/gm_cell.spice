@@ -52,7 +52,7 @@ xmpdn   pdb     pd      vss  vss  sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p p
 xfp     inp sp xp_drive xp_gate outp vbn vbnc vbp vbpc vcg pdb vdd vss  gm_follower
 xfn     inn sn xn_drive xn_gate outn vbn vbnc vbp vbpc vcg pdb vdd vss  gm_follower
 
-* M2/M3 cascode gate, one PU through 385 kohm below vdd - Vsg
+* M2/M3 cascode gate, 0.8 V below a PU diode (20 uA through 40 kohm)
 xrvg    vdd     avg     vss  rppd         w=1u   l=19u
 xmvg    dvg     dvg     avg  vdd  sg13_hv_pmos w=16u  l=1u   as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xrvs    dvg     vcg     vss  rppd         w=0.5u l=77u
