@@ -5,7 +5,6 @@
 * power-down drive (node pd_drive).
 
 .include ../circuits/lpf_top.spice
-.include ../circuits/fl_ind.spice
 
 .param code = 3
 .csparam corner_vdd = {vdd}

@@ -8,8 +8,6 @@ port bench: floating inductor impedance at 5 MHz against C/Gm^2
 * real part. The drawn CL is a third trim_cap with the same code. The
 * CMFB takes the ladder's 1.65 V as its reference, as in lpf_top.
 
-.include ../circuits/fl_ind.spice
-
 .param code = 3
 .param cnode = 6.97p
 .param cpar_c = 0.17p
@@ -55,7 +53,7 @@ iport    0      a  dc 0 ac 1
 rport    a      port_cm  2k
 vport_cm port_cm 0  1.65
 vport_b  b      0  1.65
-xl  a b t0 t1 t2 port_cm vcmb vbn vbnc vbp vbpc pd pdb vdd 0  fl_ind  cnode={cnode} cpar_c={cpar_c}
+xl  a b t0 t1 t2 port_cm vcmb vbn vbnc vbp vbpc pd pdb vdd 0  fl_ind
 
 * ----------------------------------------------------------------------------
 * Drawn CL alone

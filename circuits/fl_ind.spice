@@ -1,13 +1,12 @@
 * ============================================================================
 * fl_ind.spice    floating inductor, gyrator of two gm_cells
 * ============================================================================
-* L = CL/Gm^2 with CL = cnode/2 across node pair C (cp, cn). Cell A senses
+* L = CL/Gm^2 with CL = 6.97p/2 across node pair C (cp, cn). Cell A senses
 * a-b onto pair C; cell B, driven from pair C, draws current out of a and
 * into b. gm_cell drives current into outp when inp rises, so cell B's outn
 * lands on a: the opposite wiring gives a negative inductor.
 
 .subckt fl_ind a b t0 t1 t2 vcm vcmb vbn vbnc vbp vbpc pd pdb vdd vss
-+ cnode=6.97p cpar_c=0.17p
 
 * ----------------------------------------------------------------------------
 * Gyrator
@@ -21,8 +20,8 @@ xcmfb    cp cn vcm vcmfb_a vbn pd vdd vss  cmfb_amp
 * ----------------------------------------------------------------------------
 * Node pair C, trimmed with the ladder
 * ----------------------------------------------------------------------------
-xcap_p   cp vss t0 t1 t2 vss  trim_cap  cnom={cnode} cpar={cpar_c}
-xcap_n   cn vss t0 t1 t2 vss  trim_cap  cnom={cnode} cpar={cpar_c}
+xcap_p   cp vss t0 t1 t2 vss  trim_cap  cnom=6.97p cpar=0.17p
+xcap_n   cn vss t0 t1 t2 vss  trim_cap  cnom=6.97p cpar=0.17p
 
 * ----------------------------------------------------------------------------
 * Power-down hold of b and of pair C at a

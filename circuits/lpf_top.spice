@@ -10,7 +10,7 @@
 *   pair C  cell A output 34, cell B input 33, CMFB input 74, wire 25
 
 .subckt lpf_top inp inn outp outn ibias pd trim0 trim1 trim2 vdd vss
-+ cpar_n1=0.18p cpar_n2=0.33p cpar_c2=0 cpar_c=0.17p
++ cpar_n1=0.18p cpar_n2=0.33p cpar_c2=0
 
 * ----------------------------------------------------------------------------
 * Control and bias
@@ -44,8 +44,8 @@ xc1_n  n1n vss t0 t1 t2 vss  trim_cap  cnom=3.70p cpar={cpar_n1}
 * ----------------------------------------------------------------------------
 * L2, 13.94 uH per side, with C2 of 1.39 pF across it
 * ----------------------------------------------------------------------------
-xl2_p  n1p n2p t0 t1 t2 vcm vcmb vbn vbnc vbp vbpc pdi pdb vdd vss  fl_ind  cpar_c={cpar_c}
-xl2_n  n1n n2n t0 t1 t2 vcm vcmb vbn vbnc vbp vbpc pdi pdb vdd vss  fl_ind  cpar_c={cpar_c}
+xl2_p  n1p n2p t0 t1 t2 vcm vcmb vbn vbnc vbp vbpc pdi pdb vdd vss  fl_ind
+xl2_n  n1n n2n t0 t1 t2 vcm vcmb vbn vbnc vbp vbpc pdi pdb vdd vss  fl_ind
 xc2_p  n1p n2p t0 t1 t2 vss  trim_cap  cnom=1.39p cpar={cpar_c2} floating=1
 xc2_n  n1n n2n t0 t1 t2 vss  trim_cap  cnom=1.39p cpar={cpar_c2} floating=1
 
