@@ -1,0 +1,449 @@
+# ============================================================================
+# fl_ind.tcl    floating inductor layout from the kit's generators
+# ============================================================================
+# Run in batch from the output folder:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/.../ihp-sg13g2.magicrc fl_ind.tcl
+# Every part is its own cell and is also written as its own GDS.
+
+# ----------------------------------------------------------------------------
+# Sizes: pair C (trim_cap at cnom 6.97p, cpar 0.17p, grounded)
+# ----------------------------------------------------------------------------
+set cap(fixed)       58.87   ;# sidefixed
+set cap(unit)        18.40   ;# sideunit
+set cap(switch_w)    14.305  ;# wswitch
+set cap(switch_l)    0.45
+
+# ----------------------------------------------------------------------------
+# Sizes: cmfb_amp (W per finger, fingers)
+# ----------------------------------------------------------------------------
+set cmfb(sense_w)    16      ;# xm1s xm1r xm2s xm2r, 2 fingers each
+set cmfb(sense_l)    1
+set cmfb(inv_p_w)    2
+set cmfb(inv_n_w)    1
+set cmfb(inv_l)      0.5
+set cmfb(switch_w)   4       ;# xms1 xms2
+set cmfb(switch_l)   0.5
+set cmfb(tail_w)     8       ;# xmt1 xmt2
+set cmfb(tail_l)     1
+set cmfb(tail_rw)    2       ;# xrt1 xrt2
+set cmfb(load_l)     1
+set cmfb(lr_w)       8       ;# xmlr
+set cmfb(lm_w)       12      ;# xmlm, 2 fingers
+set cmfb(ls_w)       16      ;# xmls, 2 fingers
+set cmfb(rlr_w)      0.5
+set cmfb(rlm_w)      1.5
+set cmfb(rls_w)      2
+set cmfb(res_l)      19
+set cmfb(clamp_w)    4       ;# xkfb
+set cmfb(clamp_l)    0.5
+
+# ----------------------------------------------------------------------------
+# Sizes: power-down holds
+# ----------------------------------------------------------------------------
+set hold(pu_w)       1
+set hold(pu_l)       0.5
+set hold(det_w)      1
+set hold(det_l)      1
+set hold(sw_w)       4
+set hold(sw_l)       0.5
+set hold(c_w)        2       ;# xhold_cp, xhold_cn
+set hold(c_l)        0.5
+
+# ----------------------------------------------------------------------------
+# Sizes: gm_cell (W per finger, fingers)
+# ----------------------------------------------------------------------------
+set gm(x_rw)         7       ;# xrx
+set gm(x_w)          14      ;# xmx, 8 fingers
+set gm(x_l)          1
+set gm(xc_w)         14      ;# xmxc, 4 fingers
+set gm(xc_l)         0.5
+set gm(m1_w)         10      ;# xm1, 2 fingers
+set gm(m1_l)         0.45
+set gm(m2_w)         8       ;# xm2 xm3, 2 fingers
+set gm(m2_l)         0.4
+set gm(m2c_w)        16      ;# xm2c xm3c, 2 fingers
+set gm(m2c_l)        0.4
+set gm(tc_w)         14      ;# xmtc, 4 fingers
+set gm(tc_l)         0.5
+set gm(t_w)          14      ;# xmt, 4 fingers
+set gm(t_l)          1
+set gm(t_rw)         14      ;# xrt
+set gm(off_w)        1
+set gm(off_l)        0.5
+set gm(pd_p_w)       2
+set gm(pd_n_w)       1
+set gm(pd_l)         0.5
+set gm(vg_rw)        1       ;# xrvg
+set gm(vg_w)         16      ;# xmvg
+set gm(vg_l)         1
+set gm(vs_rw)        0.5     ;# xrvs
+set gm(vs_rl)        77
+set gm(vd_w)         4       ;# xmvd
+set gm(vd_l)         1
+set gm(vd_rw)        1       ;# xrvd
+set gm(g_rw)         2       ;# xrg
+set gm(g_rl)         12.1
+set gm(cl_rw)        2       ;# xrcl
+set gm(cl_rl)        1
+set gm(cl_c)         10.4    ;# xcl
+set gm(oc_w)         6       ;# xmocp xmocn, 2 fingers
+set gm(oc_l)         0.5
+set gm(o_w)          16      ;# xmop xmon, 2 fingers
+set gm(o_l)          1
+set gm(o_rw)         8       ;# xrop xron
+set gm(cm_rw)        1       ;# xrcp xrcn
+set gm(cm_w)         16      ;# xmcp xmcn
+set gm(cm_l)         1
+set gm(cmc_w)        16      ;# xmccp xmccn
+set gm(cmc_l)        0.5
+set gm(res_l)        19
+
+# ----------------------------------------------------------------------------
+# Drawing rules of this script (um)
+# ----------------------------------------------------------------------------
+set rule(pitch)      0.8     ;# track pitch on Metal2 and Metal3
+set rule(track)      0.3     ;# track and stub width
+set rule(gap)        0.9     ;# diffusion gap between neighbours in a row
+set rule(tap)        0.5     ;# tap diffusion height
+
+# ============================================================================
+# Drawing primitives
+# ============================================================================
+
+proc snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc um {value} {
+    return "[format %.3f [snap $value]]um"
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Vertical wire of width w centred on x
+proc vwire {layer x y1 y2 {w 0.3}} {
+    rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2
+}
+
+# Horizontal wire of width w centred on y
+proc hwire {layer y x1 x2 {w 0.3}} {
+    rect $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}]
+}
+
+# One cut with 0.05 of metal beyond it on every side, pads of 0.154 um2
+array set via_metals {
+    via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}
+}
+proc via {cut x y} {
+    global via_metals
+    foreach metal $via_metals($cut) {
+        rect $metal [expr {$x - 0.15}] [expr {$y - 0.26}] \
+            [expr {$x + 0.15}] [expr {$y + 0.26}]
+    }
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc label_on {layer net x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] \
+        [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net c $layer
+    port make
+}
+
+# Place a generated device with its own origin at (x, y)
+proc place {device name x y args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$args
+    select cell $name
+    set def [lindex [lindex [lindex [what -list] 2] 0] 1]
+    delete
+    set use [getcell $def child 0 0 parent [um $x] [um $y]]
+    select cell $use
+    identify $name
+    select clear
+}
+
+# ============================================================================
+# Rows with wiring channels
+# ============================================================================
+# A row holds single-finger MOS and rppd bodies, with the gates on one side
+# (side = 1: up, -1: down). Gates and resistor heads on the gate side go to
+# the gate-side channel, sources, drains and the far heads to the other one.
+# Element forms:
+#   {n W L d g s}  {p W L d g s}  {r W L gate_side_net far_net}
+# A net written as "-" is left for the part to wire.
+# Every net of a part gets one Metal2 column in the part's left margin, so a
+# track runs from its column to its last stub and ends in Via2 on both.
+
+proc part_begin {name} {
+    global part
+    array unset part
+    set part(name)   $name
+    set part(nets)   {}
+    set part(tracks) {}
+    set part(rows)   0
+    set part(xmin)   1e9
+    set part(xmax)  -1e9
+    set part(ymin)   1e9
+    set part(ymax)  -1e9
+    load $name
+}
+
+proc part_extent {x1 y1 x2 y2} {
+    global part
+    foreach x [list $x1 $x2] {
+        if {$x < $part(xmin)} {set part(xmin) $x}
+        if {$x > $part(xmax)} {set part(xmax) $x}
+    }
+    foreach y [list $y1 $y2] {
+        if {$y < $part(ymin)} {set part(ymin) $y}
+        if {$y > $part(ymax)} {set part(ymax) $y}
+    }
+}
+
+proc part_net {net} {
+    global part
+    if {[lsearch -exact $part(nets) $net] < 0} {lappend part(nets) $net}
+}
+
+# Stub on Metal2 from (x, y) to a channel track; records the track reach
+proc stub {net x y channel} {
+    global part
+    part_net $net
+    lappend part(stubs,$channel) [list $net $x $y]
+}
+
+proc element_size {element} {
+    set kind [lindex $element 0]
+    set w [lindex $element 1]
+    set l [lindex $element 2]
+    if {$kind eq "r"} {
+        return [list [expr {$w + 0.4}] [expr {$l + 0.9}]]
+    }
+    return [list [expr {$l + 0.68}] $w]
+}
+
+# Draw one row from x0 with its lowest edge at ybase; returns its top edge.
+# tapnet is the row's tie (vss: p+ substrate tap, vdd: n+ tap in an NWell).
+proc row {x0 ybase side elements tapnet} {
+    global part rule
+    incr part(rows)
+    set index $part(rows)
+    set gate_channel "$index,gate"
+    set far_channel  "$index,far"
+    set part(stubs,$gate_channel) {}
+    set part(stubs,$far_channel)  {}
+
+    # nets of each channel, gate side first
+    set gate_nets [list $tapnet]
+    set far_nets {}
+    set height 0
+    foreach element $elements {
+        lassign $element kind w l a b c
+        if {$kind eq "r"} {
+            if {$a ne "-" && [lsearch -exact $gate_nets $a] < 0} {lappend gate_nets $a}
+            if {$b ne "-" && [lsearch -exact $far_nets $b] < 0} {lappend far_nets $b}
+        } else {
+            if {$b ne "-" && [lsearch -exact $gate_nets $b] < 0} {lappend gate_nets $b}
+            foreach net [list $a $c] {
+                if {$net ne "-" && [lsearch -exact $far_nets $net] < 0} {lappend far_nets $net}
+            }
+        }
+        set size [lindex [element_size $element] 1]
+        if {$size > $height} {set height $size}
+    }
+
+    # u runs from the far channel (u = 0) towards the gate side
+    set n_far  [llength $far_nets]
+    set n_gate [llength $gate_nets]
+    set u_ref  [expr {$n_far * $rule(pitch) + 1.2 + $height}]
+    set u_tap  [expr {$u_ref + 1.0}]
+    set u_gate [expr {$u_tap + $rule(tap) + 0.9}]
+    set u_end  [expr {$u_gate + $n_gate * $rule(pitch) + 0.2}]
+    if {$side > 0} {
+        set y0 $ybase
+    } else {
+        set y0 [expr {$ybase + $u_end}]
+    }
+    set part(row,$index,side) $side
+    set part(row,$index,y0)   $y0
+
+    # channel tracks
+    set k 0
+    foreach net $far_nets {
+        set part(track,$far_channel,$net) [expr {$y0 + $side * (0.6 + $k * $rule(pitch))}]
+        incr k
+    }
+    set k 0
+    foreach net $gate_nets {
+        set part(track,$gate_channel,$net) \
+            [expr {$y0 + $side * ($u_gate + 0.4 + $k * $rule(pitch))}]
+        incr k
+    }
+
+    # elements
+    set x $x0
+    set n 0
+    foreach element $elements {
+        lassign $element kind w l a b c
+        lassign [element_size $element] width
+        set xc [expr {$x + $width / 2.0}]
+        set name "$part(name)_e${index}_$n"
+        incr n
+        if {$kind eq "r"} {
+            set yc [expr {$y0 + $side * ($u_ref + 0.45 - $l / 2.0 - 0.43)}]
+            place rppd $name $xc $yc w $w l $l bar 0 guard 0
+            set head [expr {$l / 2.0 + 0.24}]
+            if {$a ne "-"} {
+                stub $a $xc [expr {$yc + $side * $head}] $gate_channel
+            }
+            if {$b ne "-"} {
+                stub $b $xc [expr {$yc - $side * $head}] $far_channel
+            }
+            set part(pin,$name,gate) [list $xc [expr {$yc + $side * $head}]]
+            set part(pin,$name,far)  [list $xc [expr {$yc - $side * $head}]]
+        } else {
+            set device [expr {$kind eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
+            set yc [expr {$y0 + $side * ($u_ref - $w / 2.0)}]
+            set top [expr {$side > 0 ? 1 : 0}]
+            place $device $name $xc $yc w $w l $l nf 1 guard 0 \
+                topc $top botc [expr {1 - $top}] viagate 0 viasrc 0 viadrn 0
+            set strip [expr {$l / 2.0 + 0.19}]
+            set u_strip [expr {$u_ref - $w + 0.07 + 0.16}]
+            set y_strip [expr {$y0 + $side * $u_strip}]
+            set xd [expr {$xc - $strip}]
+            set xs [expr {$xc + $strip}]
+            # gate pad widened for Via1
+            set y_pad [expr {$y0 + $side * ($u_ref + 0.29)}]
+            rect m1 [expr {$xc - $l/2.0 + 0.02}] [expr {$y0 + $side * ($u_ref + 0.14)}] \
+                [expr {$xc + $l/2.0 - 0.02}] [expr {$y0 + $side * ($u_ref + 0.44)}]
+            if {$b ne "-"} {
+                via via1 $xc $y_pad
+                stub $b $xc $y_pad $gate_channel
+            }
+            if {$a ne "-"} {
+                via via1 $xd $y_strip
+                stub $a $xd $y_strip $far_channel
+            }
+            if {$c ne "-"} {
+                via via1 $xs $y_strip
+                stub $c $xs $y_strip $far_channel
+            }
+            set part(pin,$name,d) [list $xd $y_strip]
+            set part(pin,$name,s) [list $xs $y_strip]
+            set part(pin,$name,g) [list $xc $y_pad]
+            set part(pin,$name,xc) $xc
+        }
+        set x [expr {$x + $width + $rule(gap)}]
+    }
+    set x_end [expr {$x - $rule(gap)}]
+
+    # tie strip on the gate side, its stub at the row's left end
+    set ya [expr {$y0 + $side * $u_tap}]
+    set yb [expr {$y0 + $side * ($u_tap + $rule(tap))}]
+    set x_tap [expr {$x0 - 1.2}]
+    if {$tapnet eq "vss"} {
+        rect hvpsd $x_tap $ya [expr {$x_end + 0.3}] $yb
+        rect hvpsc [expr {$x_tap + 0.1}] [expr {($ya + $yb) / 2.0 - 0.1}] \
+            [expr {$x_end + 0.2}] [expr {($ya + $yb) / 2.0 + 0.1}]
+    } else {
+        rect nwell [expr {$x_tap - 0.7}] [expr {$y0 + $side * ($u_ref - $height - 0.7)}] \
+            [expr {$x_end + 1.0}] [expr {$yb + $side * 0.7}]
+        rect hvnsd $x_tap $ya [expr {$x_end + 0.3}] $yb
+        rect hvnsc [expr {$x_tap + 0.1}] [expr {($ya + $yb) / 2.0 - 0.1}] \
+            [expr {$x_end + 0.2}] [expr {($ya + $yb) / 2.0 + 0.1}]
+    }
+    set ym [expr {($ya + $yb) / 2.0}]
+    via via1 [expr {$x_tap + 0.4}] $ym
+    stub $tapnet [expr {$x_tap + 0.4}] $ym $gate_channel
+
+    if {$side > 0} {
+        set top_edge [expr {$y0 + $u_end}]
+        part_extent $x_tap $y0 $x_end $top_edge
+    } else {
+        set top_edge $y0
+        part_extent $x_tap [expr {$y0 - $u_end}] $x_end $y0
+    }
+    set part(row,$index,xend) $x_end
+    return $top_edge
+}
+
+# Tracks, stubs and the margin columns; the columns span the part's height
+proc part_end {} {
+    global part rule
+    set nets $part(nets)
+    set n_nets [llength $nets]
+    set x_col0 [expr {$part(xmin) - 1.0 - $n_nets * $rule(pitch)}]
+    set k 0
+    foreach net $nets {
+        set part(column,$net) [expr {$x_col0 + $k * $rule(pitch)}]
+        incr k
+    }
+
+    # stubs and tracks of every channel
+    foreach key [array names part stubs,*] {
+        set channel [string range $key 6 end]
+        array unset reach
+        foreach record $part($key) {
+            lassign $record net x y
+            set track $part(track,$channel,$net)
+            vwire m2 $x $y $track
+            via via2 $x $track
+            if {![info exists reach($net)] || $x > $reach($net)} {set reach($net) $x}
+        }
+        foreach net [array names reach] {
+            set track $part(track,$channel,$net)
+            hwire m3 $track $part(column,$net) [expr {$reach($net) + 0.15}]
+            via via2 $part(column,$net) $track
+        }
+    }
+
+    # columns from the part's bottom to its top
+    set y1 [expr {$part(ymin) - 1.0}]
+    set y2 [expr {$part(ymax) + 1.0}]
+    foreach net $nets {
+        vwire m2 $part(column,$net) $y1 $y2
+        label_on m2 $net $part(column,$net) [expr {$y2 - 0.3}]
+    }
+    set part(xmin) [expr {$x_col0 - 0.5}]
+    set part(ymin) $y1
+    set part(ymax) $y2
+    save $part(name)
+}
+
+# ============================================================================
+# Parts
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+# Power-down holds of b and of pair C
+# ----------------------------------------------------------------------------
+proc draw_holds {} {
+    global hold
+    part_begin fl_hold
+    set y [row 0 0 1 [list \
+        [list n $hold(det_w) $hold(det_l) hold vbn vss] \
+        [list n $hold(sw_w)  $hold(sw_l)  a hold b] \
+        [list n $hold(c_w)   $hold(c_l)   a hold cp] \
+        [list n $hold(c_w)   $hold(c_l)   a hold cn] \
+    ] vss]
+    row 0 [expr {$y + 0.6}] 1 [list \
+        [list p $hold(pu_w) $hold(pu_l) hold pdb vdd] \
+    ] vdd
+    part_end
+}
+
+# ============================================================================
+# Build
+# ============================================================================
+draw_holds
+foreach cell {fl_hold} {
+    load $cell
+    gds write $cell.gds
+}
+quit -noprompt
