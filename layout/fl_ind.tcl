@@ -359,6 +359,7 @@ proc row {x0 ybase side elements tapnet} {
             [expr {$x_end + 0.2}] [expr {($ya + $yb) / 2.0 + 0.1}]
     }
     set ym [expr {($ya + $yb) / 2.0}]
+    rect m1 $x_tap [expr {$ym - 0.15}] [expr {$x_end + 0.3}] [expr {$ym + 0.15}]
     via via1 [expr {$x_tap + 0.4}] $ym
     stub $tapnet [expr {$x_tap + 0.4}] $ym $gate_channel
 
@@ -438,11 +439,72 @@ proc draw_holds {} {
     part_end
 }
 
+# ----------------------------------------------------------------------------
+# cmfb_amp: sensing pairs, tails, loads
+# ----------------------------------------------------------------------------
+proc draw_cmfb {} {
+    global cmfb
+    part_begin cmfb_amp
+    set rl $cmfb(res_l)
+
+    set y [row 0 0 1 [list \
+        [list r $cmfb(tail_rw) $rl vss ts1] \
+        [list r $cmfb(tail_rw) $rl vss ts2] \
+        [list r $cmfb(rlr_w)   $rl vdd lrs] \
+        [list r $cmfb(rlm_w)   $rl vdd lms] \
+        [list r $cmfb(rls_w)   $rl vdd lss] \
+    ] vss]
+
+    set sw  [list $cmfb(switch_w) $cmfb(switch_l)]
+    set tl  [list $cmfb(tail_w) $cmfb(tail_l)]
+    set y [row 0 [expr {$y + 0.6}] 1 [list \
+        [list n {*}$sw vss vss vss] \
+        [list n {*}$sw src1 pdb tc1] \
+        [list n {*}$sw src2 pdb tc2] \
+        [list n {*}$sw vss vss vss] \
+        [list n {*}$tl vss vss vss] \
+        [list n {*}$tl tc1 vbn ts1] \
+        [list n {*}$tl tc2 vbn ts2] \
+        [list n {*}$tl vss vss vss] \
+        [list n $cmfb(inv_n_w) $cmfb(inv_l) pdb pd vss] \
+    ] vss]
+
+    # ABBA in each pair, the second pair mirrored inside the first
+    set ws [list $cmfb(sense_w) $cmfb(sense_l)]
+    set y [row 0 [expr {$y + 0.6}] 1 [list \
+        [list n {*}$ws vss vss vss] \
+        [list n {*}$ws sum vp src1] \
+        [list n {*}$ws vcmfb vcm src1] \
+        [list n {*}$ws sum vn src2] \
+        [list n {*}$ws vcmfb vcm src2] \
+        [list n {*}$ws vcmfb vcm src2] \
+        [list n {*}$ws sum vn src2] \
+        [list n {*}$ws vcmfb vcm src1] \
+        [list n {*}$ws sum vp src1] \
+        [list n {*}$ws vss vss vss] \
+    ] vss]
+
+    set ll $cmfb(load_l)
+    set y [row 0 [expr {$y + 0.6}] 1 [list \
+        [list p $cmfb(ls_w) $ll vdd vdd vdd] \
+        [list p $cmfb(ls_w) $ll sum sum lss] \
+        [list p $cmfb(lm_w) $ll vcmfb sum lms] \
+        [list p $cmfb(lr_w) $ll vcmfb vcmfb lrs] \
+        [list p $cmfb(lm_w) $ll vcmfb sum lms] \
+        [list p $cmfb(ls_w) $ll sum sum lss] \
+        [list p $cmfb(ls_w) $ll vdd vdd vdd] \
+        [list p $cmfb(clamp_w) $cmfb(clamp_l) vcmfb pdb vdd] \
+        [list p $cmfb(inv_p_w) $cmfb(inv_l) pdb pd vdd] \
+    ] vdd]
+    part_end
+}
+
 # ============================================================================
 # Build
 # ============================================================================
 draw_holds
-foreach cell {fl_hold} {
+draw_cmfb
+foreach cell {fl_hold cmfb_amp} {
     load $cell
     gds write $cell.gds
 }
