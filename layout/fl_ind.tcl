@@ -230,7 +230,7 @@ proc element_size {element} {
 
 # Draw one row from x0 with its lowest edge at ybase; returns its top edge.
 # tapnet is the row's tie (vss: p+ substrate tap, vdd: n+ tap in an NWell).
-proc row {x0 ybase side elements tapnet} {
+proc row {x0 ybase side elements tapnet {pitch 0}} {
     global part rule
     incr part(rows)
     set index $part(rows)
@@ -322,25 +322,24 @@ proc row {x0 ybase side elements tapnet} {
             set y_pad [expr {$y0 + $side * ($u_ref + 0.29)}]
             rect m1 [expr {$xc - $l/2.0 + 0.02}] [expr {$y0 + $side * ($u_ref + 0.14)}] \
                 [expr {$xc + $l/2.0 - 0.02}] [expr {$y0 + $side * ($u_ref + 0.44)}]
-            if {$b ne "-"} {
-                via via1 $xc $y_pad
-                stub $b $xc $y_pad $gate_channel
-            }
-            if {$a ne "-"} {
-                via via1 $xd $y_strip
-                stub $a $xd $y_strip $far_channel
-            }
-            if {$c ne "-"} {
-                via via1 $xs $y_strip
-                stub $c $xs $y_strip $far_channel
-            }
+            via via1 $xc $y_pad
+            via via1 $xd $y_strip
+            via via1 $xs $y_strip
+            if {$b ne "-"} {stub $b $xc $y_pad $gate_channel}
+            if {$a ne "-"} {stub $a $xd $y_strip $far_channel}
+            if {$c ne "-"} {stub $c $xs $y_strip $far_channel}
             set part(pin,$name,d) [list $xd $y_strip]
             set part(pin,$name,s) [list $xs $y_strip]
             set part(pin,$name,g) [list $xc $y_pad]
             set part(pin,$name,xc) $xc
         }
-        set x [expr {$x + $width + $rule(gap)}]
+        if {$pitch > 0} {
+            set x [expr {$x + $pitch}]
+        } else {
+            set x [expr {$x + $width + $rule(gap)}]
+        }
     }
+    if {$pitch > 0} {set x [expr {$x - $pitch + $width + $rule(gap)}]}
     set x_end [expr {$x - $rule(gap)}]
 
     # tie strip on the gate side, its stub at the row's left end
@@ -499,12 +498,105 @@ proc draw_cmfb {} {
     part_end
 }
 
+# ----------------------------------------------------------------------------
+# Pair C: both trim_caps in one cmim array, switches above
+# ----------------------------------------------------------------------------
+# Units alternate p and n along the row, so that a gradient moves both nodes
+# alike. The p fixed cap sits under the left half, the n one under the right.
+# Bottom plates reach their switches through stacks outside the MIM, because
+# Via4 must stay 0.81 um from a MIM edge.
+proc draw_pair_c {} {
+    global cap part
+    part_begin pair_c
+    set order {p2a n2a p1a n1a p2b n2b p0a n0a p2c n2c p1b n1b p2d n2d}
+    set pitch 21.0
+
+    set elements {}
+    foreach unit $order {
+        set gate "t[string index $unit 1]"
+        lappend elements [list n $cap(switch_w) $cap(switch_l) - $gate vss]
+    }
+    row 0 0 1 $elements vss $pitch
+
+    # unit caps under their switches
+    set half_unit [expr {$cap(unit) / 2.0}]
+    set y_stack -1.0
+    set yu [expr {$y_stack - 11.0}]
+    set k 0
+    foreach unit $order {
+        set name "pair_c_e1_$k"
+        lassign $part(pin,$name,d) xd yd
+        set xc $part(pin,$name,xc)
+        place cap_cmim c_$unit $xc $yu w $cap(unit) l $cap(unit)
+        vwire m2 $xd $yd $y_stack
+        via via2 $xd $y_stack
+        via via3 $xd $y_stack
+        via via4 $xd $y_stack
+        vwire m5 $xd [expr {$y_stack + 0.4}] [expr {$yu + $half_unit}] 0.6
+        set x_unit($unit) $xc
+        incr k
+    }
+
+    # top plates: n bus above the units, p bus below
+    set plate [expr {$half_unit - 0.2}]
+    set yn [expr {$yu + $half_unit + 3.2}]
+    set yp [expr {$yu - $half_unit - 3.2}]
+    set xn_first 1e9
+    set xn_last -1e9
+    set xp_last -1e9
+    foreach unit $order {
+        set x $x_unit($unit)
+        if {[string index $unit 0] eq "n"} {
+            vwire m6 $x [expr {$yu + $plate}] $yn 3.0
+            if {$x < $xn_first} {set xn_first $x}
+            if {$x > $xn_last} {set xn_last $x}
+        } else {
+            vwire m6 $x [expr {$yu - $plate}] $yp 3.0
+            if {$x > $xp_last} {set xp_last $x}
+        }
+    }
+    set x_left [expr {$x_unit([lindex $order 0]) - $half_unit}]
+    set x_right [expr {$xn_last + $half_unit + 2.5}]
+    hwire m6 $yn [expr {$xn_first - 1.5}] [expr {$x_right + 1.0}] 2.0
+    hwire m6 $yp [expr {$x_left}] [expr {$xp_last + 1.5}] 2.0
+
+    # fixed caps, p left and n right, bottom plates to the vss rail
+    set half_fixed [expr {$cap(fixed) / 2.0}]
+    set yf [expr {$yp - 1.0 - 1.8 - $half_fixed}]
+    set xpf [expr {$x_left + $half_fixed + 0.6}]
+    set xnf [expr {$x_right - 3.0 - $half_fixed}]
+    place cap_cmim c_pfix $xpf $yf w $cap(fixed) l $cap(fixed) lmax 80 wmax 80
+    place cap_cmim c_nfix $xnf $yf w $cap(fixed) l $cap(fixed) lmax 80 wmax 80
+    vwire m6 $xpf [expr {$yf + $half_fixed - 0.2}] $yp 3.0
+    vwire m6 $x_right $yn $yf 2.0
+    hwire m6 $yf $xnf [expr {$x_right + 1.0}] 3.0
+    set y_rail [expr {$yf - $half_fixed - 0.6 - 2.0}]
+    foreach x [list $xpf $xnf] {
+        vwire m5 $x [expr {$yf - $half_fixed}] $y_rail 4.0
+    }
+    hwire m5 $y_rail [expr {$x_left - 1.0}] [expr {$x_right + 1.0}] 2.0
+    part_extent $x_left [expr {$y_rail - 1.0}] [expr {$x_right + 1.0}] 0
+
+    label_on m6 cp $xpf $yp
+    label_on m6 cn $x_right $yn
+    part_end
+
+    # vss rail down to its column
+    set x_vss $part(column,vss)
+    hwire m5 $y_rail $x_vss [expr {$x_left - 1.0}] 2.0
+    via via4 $x_vss $y_rail
+    via via3 $x_vss $y_rail
+    via via2 $x_vss $y_rail
+    save pair_c
+}
+
 # ============================================================================
 # Build
 # ============================================================================
 draw_holds
 draw_cmfb
-foreach cell {fl_hold cmfb_amp} {
+draw_pair_c
+foreach cell {fl_hold cmfb_amp pair_c} {
     load $cell
     gds write $cell.gds
 }
