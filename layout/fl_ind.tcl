@@ -547,11 +547,11 @@ proc draw_pair_c {} {
     foreach unit $order {
         set x $x_unit($unit)
         if {[string index $unit 0] eq "n"} {
-            vwire m6 $x [expr {$yu + $plate}] $yn 3.0
+            vwire m6 $x [expr {$yu + $plate}] $yn 1.8
             if {$x < $xn_first} {set xn_first $x}
             if {$x > $xn_last} {set xn_last $x}
         } else {
-            vwire m6 $x [expr {$yu - $plate}] $yp 3.0
+            vwire m6 $x [expr {$yu - $plate}] $yp 1.8
             if {$x > $xp_last} {set xp_last $x}
         }
     }
