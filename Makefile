@@ -8,7 +8,7 @@ BENCHES := ac func hd3 noise wake idd pd gm_loop cmfb_loop cmfb_start port
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 SETUP   := build/.setup
 
-.PHONY: all check test signoff corners clean
+.PHONY: all check test signoff corners layout layout-rules plot clean
 
 # ----------------------------------------------------------------------------
 # Main job: every bench at tt, then the results table
@@ -33,6 +33,26 @@ signoff: $(SETUP)
 # ----------------------------------------------------------------------------
 corners: $(SETUP)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(shell echo $(CORNERS) | tr ' ' ',')
+
+# ----------------------------------------------------------------------------
+# Drawn floating inductor
+# ----------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT  := build/layout
+
+# Magic reuses a .mag that it finds, so every build starts from an empty folder.
+layout: $(SETUP)
+	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/fl_ind.tcl > magic.log 2>&1
+	@! grep -i "error parsing" $(LAYOUT)/magic.log
+	@test -s $(LAYOUT)/fl_ind.gds || { echo "Magic wrote no fl_ind.gds"; exit 1; }
+	$(PYTHON) layout/extblock.py $(LAYOUT)/*.gds
+
+layout-rules: $(SETUP)
+	$(PYTHON) -m bilateral_ladder.layout_rules $(LAYOUT)/fl_ind.gds
+
+plot: $(SETUP)
+	$(PYTHON) layout/plot.py $(LAYOUT)/fl_ind.gds doc/fl_ind_layout.png
 
 $(SETUP): requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
