@@ -186,6 +186,7 @@ proc part_begin {name} {
     set part(name)   $name
     set part(nets)   {}
     set part(tracks) {}
+    set part(links)  {}
     set part(rows)   0
     set part(xmin)   1e9
     set part(xmax)  -1e9
@@ -209,6 +210,13 @@ proc part_extent {x1 y1 x2 y2} {
 proc part_net {net} {
     global part
     if {[lsearch -exact $part(nets) $net] < 0} {lappend part(nets) $net}
+}
+
+# A Metal3 link from (x, y) to the net's column, drawn by part_end
+proc link {net x y} {
+    global part
+    part_net $net
+    lappend part(links) [list $net $x $y]
 }
 
 # Stub on Metal2 from (x, y) to a channel track; records the track reach
@@ -403,6 +411,13 @@ proc part_end {} {
         }
     }
 
+    # links on Metal3 from a drawn stack to the net's column
+    foreach record $part(links) {
+        lassign $record net x y
+        hwire m3 $y $part(column,$net) $x
+        via via2 $part(column,$net) $y
+    }
+
     # columns from the part's bottom to its top
     set y1 [expr {$part(ymin) - 1.0}]
     set y2 [expr {$part(ymax) + 1.0}]
@@ -590,13 +605,148 @@ proc draw_pair_c {} {
     save pair_c
 }
 
+# ----------------------------------------------------------------------------
+# gm_cell: p side left, n side right, mirrored about the cell's centre
+# ----------------------------------------------------------------------------
+# n copies of one finger
+proc fingers {count element} {
+    return [lrepeat $count $element]
+}
+
+# ABBA groups of a matched pair, count fingers each, between dummies
+proc interleave {count a b dummy} {
+    set elements [list $dummy]
+    for {set k 0} {$k < $count} {incr k 2} {
+        lappend elements $a $b $b $a
+    }
+    lappend elements $dummy
+    return $elements
+}
+
+proc draw_gm {} {
+    global gm part
+    part_begin gm_cell
+    set rl $gm(res_l)
+
+    # degeneration, lead zero and cascode-gate divider
+    set y [row 0 16.0 1 [list \
+        [list r $gm(g_rw)  $gm(g_rl)  sp sn] \
+        [list r $gm(cl_rw) $gm(cl_rl) sp cla] \
+        [list r $gm(vs_rw) $gm(vs_rl) dvg vcg] \
+    ] vss]
+
+    set y [row 0 [expr {$y + 0.6}] 1 [list \
+        [list r $gm(x_rw)  $rl vdd axp] \
+        [list r $gm(t_rw)  $rl vss atp] \
+        [list r $gm(o_rw)  $rl vss aop] \
+        [list r $gm(cm_rw) $rl vdd acp] \
+        [list r $gm(vg_rw) $rl vdd avg] \
+        [list r $gm(vd_rw) $rl vss svg] \
+        [list r $gm(cm_rw) $rl vdd acn] \
+        [list r $gm(o_rw)  $rl vss aon] \
+        [list r $gm(t_rw)  $rl vss atn] \
+        [list r $gm(x_rw)  $rl vdd axn] \
+    ] vss]
+
+    # tails and their cascodes
+    set nd [list n $gm(t_w) $gm(t_l) vss vss vss]
+    set y [row 0 [expr {$y + 0.6}] 1 [interleave 4 \
+        [list n $gm(t_w) $gm(t_l) ctp vbn atp] \
+        [list n $gm(t_w) $gm(t_l) ctn vbn atn] $nd] vss]
+    set nd [list n $gm(tc_w) $gm(tc_l) vss vss vss]
+    set y [row 0 [expr {$y + 0.6}] 1 [interleave 4 \
+        [list n $gm(tc_w) $gm(tc_l) sp vbnc ctp] \
+        [list n $gm(tc_w) $gm(tc_l) sn vbnc ctn] $nd] vss]
+
+    # input pair
+    set nd [list n $gm(m1_w) $gm(m1_l) vss vss vss]
+    set y [row 0 [expr {$y + 0.6}] 1 [interleave 2 \
+        [list n $gm(m1_w) $gm(m1_l) xp inp sp] \
+        [list n $gm(m1_w) $gm(m1_l) xn inn sn] $nd] vss]
+
+    # output sinks and their cascodes, cascode-gate bias, power-down inverter
+    set oc [interleave 2 \
+        [list n $gm(oc_w) $gm(oc_l) outp inn cop] \
+        [list n $gm(oc_w) $gm(oc_l) outn inp con] \
+        [list n $gm(oc_w) $gm(oc_l) vss vss vss]]
+    set os [interleave 2 \
+        [list n $gm(o_w) $gm(o_l) cop vbn aop] \
+        [list n $gm(o_w) $gm(o_l) con vbn aon] \
+        [list n $gm(o_w) $gm(o_l) vss vss vss]]
+    set y [row 0 [expr {$y + 0.6}] 1 [concat $oc $os [list \
+        [list n $gm(vd_w) $gm(vd_l) vcg vbn svg] \
+        [list n $gm(pd_n_w) $gm(pd_l) pdb pd vss] \
+    ]] vss]
+
+    # X-node sources and their cascodes
+    set pd [list p $gm(x_w) $gm(x_l) vdd vdd vdd]
+    set y [row 0 [expr {$y + 0.6}] 1 [interleave 8 \
+        [list p $gm(x_w) $gm(x_l) cxp vbp axp] \
+        [list p $gm(x_w) $gm(x_l) cxn vbp axn] $pd] vdd]
+    set pd [list p $gm(xc_w) $gm(xc_l) vdd vdd vdd]
+    set y [row 0 [expr {$y + 0.6}] 1 [interleave 4 \
+        [list p $gm(xc_w) $gm(xc_l) xp vbpc cxp] \
+        [list p $gm(xc_w) $gm(xc_l) xn vbpc cxn] $pd] vdd]
+
+    # M2 and M3, then their cascodes
+    set pd [list p $gm(m2_w) $gm(m2_l) vdd vdd vdd]
+    set m2p [list p $gm(m2_w) $gm(m2_l) d2p xp vdd]
+    set m3p [list p $gm(m2_w) $gm(m2_l) d3p xp vdd]
+    set m2n [list p $gm(m2_w) $gm(m2_l) d2n xn vdd]
+    set m3n [list p $gm(m2_w) $gm(m2_l) d3n xn vdd]
+    set y [row 0 [expr {$y + 0.6}] 1 [list $pd $m2p $m3p $m3p $m2p $m2n $m3n $m3n $m2n $pd] vdd]
+    set pd [list p $gm(m2c_w) $gm(m2c_l) vdd vdd vdd]
+    set m2p [list p $gm(m2c_w) $gm(m2c_l) sp vcg d2p]
+    set m3p [list p $gm(m2c_w) $gm(m2c_l) outp vcg d3p]
+    set m2n [list p $gm(m2c_w) $gm(m2c_l) sn vcg d2n]
+    set m3n [list p $gm(m2c_w) $gm(m2c_l) outn vcg d3n]
+    set y [row 0 [expr {$y + 0.6}] 1 [list $pd $m2p $m3p $m3p $m2p $m2n $m3n $m3n $m2n $pd] vdd]
+
+    # common-mode trim, cascode-gate diode, X clamps, power-down inverter
+    set y [row 0 [expr {$y + 0.6}] 1 [list \
+        [list p $gm(cm_w)  $gm(cm_l)  vdd vdd vdd] \
+        [list p $gm(cmc_w) $gm(cmc_l) outp vbpc ccp] \
+        [list p $gm(cm_w)  $gm(cm_l)  ccp vcmfb acp] \
+        [list p $gm(off_w) $gm(off_l) xp pdb vdd] \
+        [list p $gm(vg_w)  $gm(vg_l)  dvg dvg avg] \
+        [list p $gm(pd_p_w) $gm(pd_l) pdb pd vdd] \
+        [list p $gm(off_w) $gm(off_l) xn pdb vdd] \
+        [list p $gm(cm_w)  $gm(cm_l)  ccn vcmfb acn] \
+        [list p $gm(cmc_w) $gm(cmc_l) outn vbpc ccn] \
+        [list p $gm(cm_w)  $gm(cm_l)  vdd vdd vdd] \
+    ] vdd]
+
+    # lead-zero cap under the rows; its top plate leaves on TopMetal1
+    set half [expr {$gm(cl_c) / 2.0}]
+    set xc [expr {$half + 9.0}]
+    set yc [expr {$half + 1.5}]
+    place cap_cmim gm_cl $xc $yc w $gm(cl_c) l $gm(cl_c)
+    set xt [expr {$xc - $half - 3.0}]
+    hwire m6 $yc $xt [expr {$xc - $half + 0.5}] 2.0
+    rect m6 [expr {$xt - 1.0}] [expr {$yc - 1.0}] [expr {$xt + 1.0}] [expr {$yc + 1.0}]
+    rect m5 [expr {$xt - 0.6}] [expr {$yc - 0.6}] [expr {$xt + 0.6}] [expr {$yc + 0.6}]
+    rect via5 [expr {$xt - 0.31}] [expr {$yc - 0.31}] [expr {$xt + 0.31}] [expr {$yc + 0.31}]
+    via via4 $xt $yc
+    via via3 $xt $yc
+    link cla $xt $yc
+    set xb [expr {$xc + $half + 2.5}]
+    set yb [expr {$yc + 2.5}]
+    hwire m5 $yb [expr {$xc + $half}] [expr {$xb + 0.4}] 1.0
+    via via4 $xb $yb
+    via via3 $xb $yb
+    link sn $xb $yb
+    part_extent [expr {$xt - 1.0}] 0 [expr {$xb + 1.0}] [expr {$yc + $half + 0.6}]
+    part_end
+}
+
 # ============================================================================
 # Build
 # ============================================================================
 draw_holds
 draw_cmfb
 draw_pair_c
-foreach cell {fl_hold cmfb_amp pair_c} {
+draw_gm
+foreach cell {fl_hold cmfb_amp pair_c gm_cell} {
     load $cell
     gds write $cell.gds
 }
