@@ -187,6 +187,7 @@ proc part_begin {name} {
     set part(nets)   {}
     set part(tracks) {}
     set part(links)  {}
+    set part(reach)  {}
     set part(rows)   0
     set part(xmin)   1e9
     set part(xmax)  -1e9
@@ -381,15 +382,18 @@ proc row {x0 ybase side elements tapnet {pitch 0}} {
     return $top_edge
 }
 
-# Tracks, stubs and the margin columns; the columns span the part's height
-proc part_end {} {
-    global part rule
+# Tracks, stubs and the margin columns. A column spans its net's tracks; the
+# column of a port runs on to the part's edge on the exit side (bottom or
+# top), where it is labelled and where the level above picks it up.
+proc part_end {ports exit} {
+    global part rule partinfo
     set nets $part(nets)
     set n_nets [llength $nets]
     set x_col0 [expr {$part(xmin) - 1.0 - $n_nets * $rule(pitch)}]
     set k 0
     foreach net $nets {
         set part(column,$net) [expr {$x_col0 + $k * $rule(pitch)}]
+        set span($net) {}
         incr k
     }
 
@@ -408,6 +412,7 @@ proc part_end {} {
             set track $part(track,$channel,$net)
             hwire m3 $track $part(column,$net) [expr {$reach($net) + 0.15}]
             via via2 $part(column,$net) $track
+            lappend span($net) $track
         }
     }
 
@@ -416,19 +421,45 @@ proc part_end {} {
         lassign $record net x y
         hwire m3 $y $part(column,$net) $x
         via via2 $part(column,$net) $y
+        lappend span($net) $y
+    }
+    foreach record $part(reach) {
+        lassign $record net y
+        lappend span($net) $y
     }
 
-    # columns from the part's bottom to its top
-    set y1 [expr {$part(ymin) - 1.0}]
-    set y2 [expr {$part(ymax) + 1.0}]
+    set y_bottom [expr {$part(ymin) - 1.0}]
+    set y_top [expr {$part(ymax) + 1.0}]
     foreach net $nets {
+        set ys [lsort -real $span($net)]
+        set y1 [expr {[lindex $ys 0] - 0.26}]
+        set y2 [expr {[lindex $ys end] + 0.26}]
+        if {[lsearch -exact $ports $net] >= 0} {
+            if {$exit eq "bottom"} {
+                set y1 $y_bottom
+                set y_label [expr {$y1 + 0.3}]
+            } else {
+                set y2 $y_top
+                set y_label [expr {$y2 - 0.3}]
+            }
+            label_on m2 $net $part(column,$net) $y_label
+            set partinfo($part(name),exit,$net) \
+                [list $part(column,$net) [expr {$exit eq "bottom" ? $y1 : $y2}]]
+        }
         vwire m2 $part(column,$net) $y1 $y2
-        label_on m2 $net $part(column,$net) [expr {$y2 - 0.3}]
     }
     set part(xmin) [expr {$x_col0 - 0.5}]
-    set part(ymin) $y1
-    set part(ymax) $y2
+    set part(ymin) $y_bottom
+    set part(ymax) $y_top
+    set partinfo($part(name),box) [list $part(xmin) $part(ymin) $part(xmax) $part(ymax)]
     save $part(name)
+}
+
+# A y that the net's column must reach, for wiring the part draws itself
+proc column_reach {net y} {
+    global part
+    part_net $net
+    lappend part(reach) [list $net $y]
 }
 
 # ============================================================================
@@ -450,7 +481,7 @@ proc draw_holds {} {
     row 0 [expr {$y + 0.6}] 1 [list \
         [list p $hold(pu_w) $hold(pu_l) hold pdb vdd] \
     ] vdd
-    part_end
+    part_end {a b cp cn pdb vbn vdd vss} top
 }
 
 # ----------------------------------------------------------------------------
@@ -510,7 +541,7 @@ proc draw_cmfb {} {
         [list p $cmfb(clamp_w) $cmfb(clamp_l) vcmfb pdb vdd] \
         [list p $cmfb(inv_p_w) $cmfb(inv_l) pdb pd vdd] \
     ] vdd]
-    part_end
+    part_end {vp vn vcm vcmfb vbn pd vdd vss} bottom
 }
 
 # ----------------------------------------------------------------------------
@@ -594,7 +625,8 @@ proc draw_pair_c {} {
 
     label_on m6 cp $xpf $yp
     label_on m6 cn $x_right $yn
-    part_end
+    column_reach vss $y_rail
+    part_end {t0 t1 t2 vss} top
 
     # vss rail down to its column
     set x_vss $part(column,vss)
@@ -736,7 +768,7 @@ proc draw_gm {} {
     via via3 $xb $yb
     link sn $xb $yb
     part_extent [expr {$xt - 1.0}] 0 [expr {$xb + 1.0}] [expr {$yc + $half + 0.6}]
-    part_end
+    part_end {inp inn outp outn vcmfb vbn vbnc vbp vbpc pd vdd vss} bottom
 }
 
 # ============================================================================
