@@ -46,7 +46,7 @@ layout: $(SETUP)
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/fl_ind.tcl > magic.log 2>&1
 	@! grep -i "error parsing" $(LAYOUT)/magic.log
 	@test -s $(LAYOUT)/fl_ind.gds || { echo "Magic wrote no fl_ind.gds"; exit 1; }
-	$(PYTHON) layout/extblock.py $(LAYOUT)/*.gds
+	$(PYTHON) layout/finish_gds.py $(LAYOUT)/fl_ind.gds
 
 layout-rules: $(SETUP)
 	$(PYTHON) -m bilateral_ladder.layout_rules $(LAYOUT)/fl_ind.gds

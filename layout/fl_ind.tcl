@@ -3,7 +3,7 @@
 # ============================================================================
 # Run in batch from the output folder:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/.../ihp-sg13g2.magicrc fl_ind.tcl
-# Every part is its own cell and is also written as its own GDS.
+# Every part is its own cell; finish_gds.py cuts one GDS per part from fl_ind.gds.
 
 # ----------------------------------------------------------------------------
 # Sizes: pair C (trim_cap at cnom 6.97p, cpar 0.17p, grounded)
@@ -552,7 +552,7 @@ proc draw_cmfb {} {
 # Bottom plates reach their switches through stacks outside the MIM, because
 # Via4 must stay 0.81 um from a MIM edge.
 proc draw_pair_c {} {
-    global cap part
+    global cap part partinfo
     part_begin pair_c
     set order {p2a n2a p1a n1a p2b n2b p0a n0a p2c n2c p1b n1b p2d n2d}
     set pitch 21.0
@@ -634,6 +634,15 @@ proc draw_pair_c {} {
     via via4 $x_vss $y_rail
     via via3 $x_vss $y_rail
     via via2 $x_vss $y_rail
+
+    # cp and cn leave upwards on TopMetal1, cp at the left end, cn at the right
+    set y_top $part(ymax)
+    set x_cp [expr {$x_left - 3.0}]
+    hwire m6 $yp [expr {$x_cp - 1.0}] $x_left 2.0
+    vwire m6 $x_cp $yp $y_top 2.0
+    vwire m6 $x_right $yn $y_top 2.0
+    set partinfo(pair_c,exit,cp) [list $x_cp $y_top]
+    set partinfo(pair_c,exit,cn) [list $x_right $y_top]
     save pair_c
 }
 
@@ -772,14 +781,131 @@ proc draw_gm {} {
 }
 
 # ============================================================================
+# fl_ind: parts, the channel between the two rows, power rails
+# ============================================================================
+# Cell A, the CMFB and cell B sit side by side in the same orientation above
+# the channel; pair C and the holds sit under it. Signals cross on Metal3
+# tracks, pair C on TopMetal1 and power on Metal4 with Metal5 over it.
+
+proc place_part {cell name dx dy} {
+    global offset
+    box 0 0 0 0
+    set use [getcell $cell child 0 0 parent [um $dx] [um $dy]]
+    select cell $use
+    identify $name
+    select clear
+    set offset($name) [list $cell $dx $dy]
+}
+
+proc exit_of {name net} {
+    global offset partinfo
+    lassign $offset($name) cell dx dy
+    lassign $partinfo($cell,exit,$net) x y
+    return [list [expr {$x + $dx}] [expr {$y + $dy}]]
+}
+
+proc draw_top {} {
+    global partinfo rule
+    load fl_ind
+
+    # bottom row, tops at y = 0
+    lassign $partinfo(pair_c,box) x1 y1 x2 y2
+    place_part pair_c xcap [expr {-$x1}] [expr {-$y2}]
+    set x_next [expr {$x2 - $x1 + 4.0}]
+    lassign $partinfo(fl_hold,box) x1 y1 x2 y2
+    place_part fl_hold xhold [expr {$x_next - $x1}] [expr {-$y2}]
+
+    # channel slots
+    set signals {a b vcmfb_a vcmb vcm vbn vbnc vbp vbpc pd pdb t0 t1 t2}
+    set k 0
+    foreach net $signals {
+        set slot($net) [expr {1.0 + $k * $rule(pitch)}]
+        incr k
+    }
+    set slot(cn) [expr {1.0 + ($k + 1) * $rule(pitch)}]
+    set slot(cp) [expr {$slot(cn) + 5 * $rule(pitch)}]
+    set slot(vss) [expr {$slot(cp) + 4.0}]
+    set slot(vdd) [expr {$slot(vss) + 4.5}]
+    set y_parts [expr {$slot(vdd) + 3.0}]
+
+    # top row
+    set x_next 10.0
+    foreach {cell name} {gm_cell xa cmfb_amp xcmfb gm_cell xb} {
+        lassign $partinfo($cell,box) x1 y1 x2 y2
+        place_part $cell $name [expr {$x_next - $x1}] [expr {$y_parts - $y1}]
+        set x_next [expr {$x_next + $x2 - $x1 + 4.0}]
+    }
+
+    set ports {
+        xa    {inp a inn b outp cp outn cn vcmfb vcmfb_a vbn vbn vbnc vbnc vbp vbp
+               vbpc vbpc pd pd vdd vdd vss vss}
+        xcmfb {vp cp vn cn vcm vcm vcmfb vcmfb_a vbn vbn pd pd vdd vdd vss vss}
+        xb    {inp cp inn cn outp b outn a vcmfb vcmb vbn vbn vbnc vbnc vbp vbp
+               vbpc vbpc pd pd vdd vdd vss vss}
+        xcap  {t0 t0 t1 t1 t2 t2 vss vss cp cp cn cn}
+        xhold {a a b b cp cp cn cn pdb pdb vbn vbn vdd vdd vss vss}
+    }
+
+    # drops from every exit to its slot
+    foreach {name map} $ports {
+        foreach {local net} $map {
+            lassign [exit_of $name $local] x y
+            if {$name eq "xcap" && ($net eq "cp" || $net eq "cn")} {
+                vwire m6 $x $y $slot($net) 2.0
+            } else {
+                vwire m2 $x $y $slot($net)
+                via via2 $x $slot($net)
+                if {$net in {vdd vss cp cn}} {via via3 $x $slot($net)}
+                if {$net in {cp cn}} {
+                    via via4 $x $slot($net)
+                    rect m5 [expr {$x - 0.5}] [expr {$slot($net) - 0.5}] \
+                        [expr {$x + 0.5}] [expr {$slot($net) + 0.5}]
+                    rect via5 [expr {$x - 0.31}] [expr {$slot($net) - 0.31}] \
+                        [expr {$x + 0.31}] [expr {$slot($net) + 0.31}]
+                }
+            }
+            lappend reach($net) $x
+        }
+    }
+
+    # tracks, pair C on TopMetal1, power on Metal4 and Metal5
+    set x_min 1e9
+    set x_max -1e9
+    foreach net [array names reach] {
+        set xs [lsort -real $reach($net)]
+        set x1 [expr {[lindex $xs 0] - 1.0}]
+        set x2 [expr {[lindex $xs end] + 1.0}]
+        if {$x1 < $x_min} {set x_min $x1}
+        if {$x2 > $x_max} {set x_max $x2}
+        if {$net in {cp cn}} {
+            hwire m6 $slot($net) $x1 $x2 1.64
+        } elseif {$net ni {vdd vss}} {
+            hwire m3 $slot($net) [expr {$x1 + 0.6}] [expr {$x2 - 0.6}]
+            label_on m3 $net [expr {$x1 + 0.8}] $slot($net)
+        }
+    }
+    foreach net {vss vdd} {
+        hwire m4 $slot($net) $x_min $x_max 3.0
+        hwire m5 $slot($net) $x_min $x_max 3.0
+        for {set x [expr {$x_min + 1.0}]} {$x < $x_max - 1.0} {set x [expr {$x + 10.0}]} {
+            foreach dy {-0.9 0 0.9} {
+                rect via4 [expr {$x - 0.1}] [expr {$slot($net) + $dy - 0.1}] \
+                    [expr {$x + 0.1}] [expr {$slot($net) + $dy + 0.1}]
+            }
+        }
+        label_on m5 $net [expr {$x_min + 0.5}] $slot($net)
+    }
+    save fl_ind
+}
+
+# ============================================================================
 # Build
 # ============================================================================
 draw_holds
 draw_cmfb
 draw_pair_c
 draw_gm
-foreach cell {fl_hold cmfb_amp pair_c gm_cell} {
-    load $cell
-    gds write $cell.gds
-}
+draw_top
+load fl_ind
+gds write fl_ind.gds
 quit -noprompt
