@@ -188,6 +188,7 @@ proc part_begin {name} {
     set part(tracks) {}
     set part(links)  {}
     set part(reach)  {}
+    set part(quiet)  {}
     set part(rows)   0
     set part(xmin)   1e9
     set part(xmax)  -1e9
@@ -225,6 +226,21 @@ proc stub {net x y channel} {
     global part
     part_net $net
     lappend part(stubs,$channel) [list $net $x $y]
+}
+
+# Empty track slots on both sides of every quiet net, against coupling
+proc spread {nets} {
+    global part
+    set slots {}
+    foreach net $nets {
+        if {$net in $part(quiet)} {
+            if {[lindex $slots end] ne ""} {lappend slots ""}
+            lappend slots $net ""
+        } else {
+            lappend slots $net
+        }
+    }
+    return $slots
 }
 
 proc element_size {element} {
@@ -267,6 +283,9 @@ proc row {x0 ybase side elements tapnet {pitch 0}} {
         if {$size > $height} {set height $size}
     }
 
+    set far_nets [spread $far_nets]
+    set gate_nets [spread $gate_nets]
+
     # u runs from the far channel (u = 0) towards the gate side
     set n_far  [llength $far_nets]
     set n_gate [llength $gate_nets]
@@ -285,13 +304,17 @@ proc row {x0 ybase side elements tapnet {pitch 0}} {
     # channel tracks
     set k 0
     foreach net $far_nets {
-        set part(track,$far_channel,$net) [expr {$y0 + $side * (0.6 + $k * $rule(pitch))}]
+        if {$net ne ""} {
+            set part(track,$far_channel,$net) [expr {$y0 + $side * (0.6 + $k * $rule(pitch))}]
+        }
         incr k
     }
     set k 0
     foreach net $gate_nets {
-        set part(track,$gate_channel,$net) \
-            [expr {$y0 + $side * ($u_gate + 0.4 + $k * $rule(pitch))}]
+        if {$net ne ""} {
+            set part(track,$gate_channel,$net) \
+                [expr {$y0 + $side * ($u_gate + 0.4 + $k * $rule(pitch))}]
+        }
         incr k
     }
 
@@ -388,12 +411,21 @@ proc row {x0 ybase side elements tapnet {pitch 0}} {
 proc part_end {ports exit} {
     global part rule partinfo
     set nets $part(nets)
-    set n_nets [llength $nets]
-    set x_col0 [expr {$part(xmin) - 1.0 - $n_nets * $rule(pitch)}]
-    set k 0
+    set slots {}
     foreach net $nets {
-        set part(column,$net) [expr {$x_col0 + $k * $rule(pitch)}]
-        set span($net) {}
+        if {$net in $part(quiet)} {
+            lappend slots "" "" $net "" ""
+        } else {
+            lappend slots $net
+        }
+    }
+    set x_col0 [expr {$part(xmin) - 1.0 - [llength $slots] * $rule(pitch)}]
+    set k 0
+    foreach net $slots {
+        if {$net ne ""} {
+            set part(column,$net) [expr {$x_col0 + $k * $rule(pitch)}]
+            set span($net) {}
+        }
         incr k
     }
 
@@ -472,6 +504,7 @@ proc column_reach {net y} {
 proc draw_holds {} {
     global hold
     part_begin fl_hold
+    set part(quiet) {cp cn}
     set y [row 0 0 1 [list \
         [list n $hold(det_w) $hold(det_l) hold vbn vss] \
         [list n $hold(sw_w)  $hold(sw_l)  a hold b] \
@@ -481,7 +514,7 @@ proc draw_holds {} {
     row 0 [expr {$y + 0.6}] 1 [list \
         [list p $hold(pu_w) $hold(pu_l) hold pdb vdd] \
     ] vdd
-    part_end {a b cp cn pdb vbn vdd vss} top
+    part_end {a b cp cn pdb vbn vdd vss} bottom
 }
 
 # ----------------------------------------------------------------------------
@@ -490,6 +523,7 @@ proc draw_holds {} {
 proc draw_cmfb {} {
     global cmfb
     part_begin cmfb_amp
+    set part(quiet) {vp vn}
     set rl $cmfb(res_l)
 
     set y [row 0 0 1 [list \
@@ -635,14 +669,16 @@ proc draw_pair_c {} {
     via via3 $x_vss $y_rail
     via via2 $x_vss $y_rail
 
-    # cp and cn leave upwards on TopMetal1, cp at the left end, cn at the right
+    # cp leaves upwards on TopMetal1 at the left end, cn over the switches
+    # from the middle of its bus
     set y_top $part(ymax)
     set x_cp [expr {$x_left - 3.0}]
     hwire m6 $yp [expr {$x_cp - 1.0}] $x_left 2.0
     vwire m6 $x_cp $yp $y_top 2.0
-    vwire m6 $x_right $yn $y_top 2.0
+    set x_cn [expr {($x_unit(p0a) + $x_unit(n0a)) / 2.0}]
+    vwire m6 $x_cn $yn $y_top 2.0
     set partinfo(pair_c,exit,cp) [list $x_cp $y_top]
-    set partinfo(pair_c,exit,cn) [list $x_right $y_top]
+    set partinfo(pair_c,exit,cn) [list $x_cn $y_top]
     save pair_c
 }
 
@@ -664,19 +700,26 @@ proc interleave {count a b dummy} {
     return $elements
 }
 
+# Rows are collected first and drawn in the order that suits the wiring
+proc add_row {key elements tap} {
+    upvar 1 rows rows
+    set rows($key) [list $elements $tap]
+}
+
 proc draw_gm {} {
     global gm part
     part_begin gm_cell
     set rl $gm(res_l)
+    set part(quiet) {inp inn outp outn}
 
     # degeneration, lead zero and cascode-gate divider
-    set y [row 0 16.0 1 [list \
+    add_row rdeg [list \
         [list r $gm(g_rw)  $gm(g_rl)  sp sn] \
         [list r $gm(cl_rw) $gm(cl_rl) sp cla] \
         [list r $gm(vs_rw) $gm(vs_rl) dvg vcg] \
-    ] vss]
+    ] vss
 
-    set y [row 0 [expr {$y + 0.6}] 1 [list \
+    add_row rbias [list \
         [list r $gm(x_rw)  $rl vdd axp] \
         [list r $gm(t_rw)  $rl vss atp] \
         [list r $gm(o_rw)  $rl vss aop] \
@@ -687,23 +730,23 @@ proc draw_gm {} {
         [list r $gm(o_rw)  $rl vss aon] \
         [list r $gm(t_rw)  $rl vss atn] \
         [list r $gm(x_rw)  $rl vdd axn] \
-    ] vss]
+    ] vss
 
     # tails and their cascodes
     set nd [list n $gm(t_w) $gm(t_l) vss vss vss]
-    set y [row 0 [expr {$y + 0.6}] 1 [interleave 4 \
+    add_row tail [interleave 4 \
         [list n $gm(t_w) $gm(t_l) ctp vbn atp] \
-        [list n $gm(t_w) $gm(t_l) ctn vbn atn] $nd] vss]
+        [list n $gm(t_w) $gm(t_l) ctn vbn atn] $nd] vss
     set nd [list n $gm(tc_w) $gm(tc_l) vss vss vss]
-    set y [row 0 [expr {$y + 0.6}] 1 [interleave 4 \
+    add_row tailc [interleave 4 \
         [list n $gm(tc_w) $gm(tc_l) sp vbnc ctp] \
-        [list n $gm(tc_w) $gm(tc_l) sn vbnc ctn] $nd] vss]
+        [list n $gm(tc_w) $gm(tc_l) sn vbnc ctn] $nd] vss
 
     # input pair
     set nd [list n $gm(m1_w) $gm(m1_l) vss vss vss]
-    set y [row 0 [expr {$y + 0.6}] 1 [interleave 2 \
+    add_row input [interleave 2 \
         [list n $gm(m1_w) $gm(m1_l) xp inp sp] \
-        [list n $gm(m1_w) $gm(m1_l) xn inn sn] $nd] vss]
+        [list n $gm(m1_w) $gm(m1_l) xn inn sn] $nd] vss
 
     # output sinks and their cascodes, cascode-gate bias, power-down inverter
     set oc [interleave 2 \
@@ -714,20 +757,20 @@ proc draw_gm {} {
         [list n $gm(o_w) $gm(o_l) cop vbn aop] \
         [list n $gm(o_w) $gm(o_l) con vbn aon] \
         [list n $gm(o_w) $gm(o_l) vss vss vss]]
-    set y [row 0 [expr {$y + 0.6}] 1 [concat $oc $os [list \
+    add_row sinks [concat $oc $os [list \
         [list n $gm(vd_w) $gm(vd_l) vcg vbn svg] \
         [list n $gm(pd_n_w) $gm(pd_l) pdb pd vss] \
-    ]] vss]
+    ]] vss
 
     # X-node sources and their cascodes
     set pd [list p $gm(x_w) $gm(x_l) vdd vdd vdd]
-    set y [row 0 [expr {$y + 0.6}] 1 [interleave 8 \
+    add_row xsrc [interleave 8 \
         [list p $gm(x_w) $gm(x_l) cxp vbp axp] \
-        [list p $gm(x_w) $gm(x_l) cxn vbp axn] $pd] vdd]
+        [list p $gm(x_w) $gm(x_l) cxn vbp axn] $pd] vdd
     set pd [list p $gm(xc_w) $gm(xc_l) vdd vdd vdd]
-    set y [row 0 [expr {$y + 0.6}] 1 [interleave 4 \
+    add_row xcasc [interleave 4 \
         [list p $gm(xc_w) $gm(xc_l) xp vbpc cxp] \
-        [list p $gm(xc_w) $gm(xc_l) xn vbpc cxn] $pd] vdd]
+        [list p $gm(xc_w) $gm(xc_l) xn vbpc cxn] $pd] vdd
 
     # M2 and M3, then their cascodes
     set pd [list p $gm(m2_w) $gm(m2_l) vdd vdd vdd]
@@ -735,16 +778,16 @@ proc draw_gm {} {
     set m3p [list p $gm(m2_w) $gm(m2_l) d3p xp vdd]
     set m2n [list p $gm(m2_w) $gm(m2_l) d2n xn vdd]
     set m3n [list p $gm(m2_w) $gm(m2_l) d3n xn vdd]
-    set y [row 0 [expr {$y + 0.6}] 1 [list $pd $m2p $m3p $m3p $m2p $m2n $m3n $m3n $m2n $pd] vdd]
+    add_row m23 [list $pd $m2p $m3p $m3p $m2p $m2n $m3n $m3n $m2n $pd] vdd
     set pd [list p $gm(m2c_w) $gm(m2c_l) vdd vdd vdd]
     set m2p [list p $gm(m2c_w) $gm(m2c_l) sp vcg d2p]
     set m3p [list p $gm(m2c_w) $gm(m2c_l) outp vcg d3p]
     set m2n [list p $gm(m2c_w) $gm(m2c_l) sn vcg d2n]
     set m3n [list p $gm(m2c_w) $gm(m2c_l) outn vcg d3n]
-    set y [row 0 [expr {$y + 0.6}] 1 [list $pd $m2p $m3p $m3p $m2p $m2n $m3n $m3n $m2n $pd] vdd]
+    add_row m23c [list $pd $m2p $m3p $m3p $m2p $m2n $m3n $m3n $m2n $pd] vdd
 
     # common-mode trim, cascode-gate diode, X clamps, power-down inverter
-    set y [row 0 [expr {$y + 0.6}] 1 [list \
+    add_row trim [list \
         [list p $gm(cm_w)  $gm(cm_l)  vdd vdd vdd] \
         [list p $gm(cmc_w) $gm(cmc_l) outp vbpc ccp] \
         [list p $gm(cm_w)  $gm(cm_l)  ccp vcmfb acp] \
@@ -755,12 +798,20 @@ proc draw_gm {} {
         [list p $gm(cm_w)  $gm(cm_l)  ccn vcmfb acn] \
         [list p $gm(cmc_w) $gm(cmc_l) outn vbpc ccn] \
         [list p $gm(cm_w)  $gm(cm_l)  vdd vdd vdd] \
-    ] vdd]
+    ] vdd
 
-    # lead-zero cap under the rows; its top plate leaves on TopMetal1
+    # rows carrying the outputs and inputs sit next to the exit, to keep
+    # pair C's wiring short
+    set y 0.0
+    foreach key {sinks input m23c trim m23 xcasc xsrc tailc tail rbias rdeg} {
+        lassign $rows($key) elements tap
+        set y [expr {[row 0 $y 1 $elements $tap] + 0.6}]
+    }
+
+    # lead-zero cap over the rows; its top plate leaves on TopMetal1
     set half [expr {$gm(cl_c) / 2.0}]
     set xc [expr {$half + 9.0}]
-    set yc [expr {$half + 1.5}]
+    set yc [expr {$y + $half + 2.0}]
     place cap_cmim gm_cl $xc $yc w $gm(cl_c) l $gm(cl_c)
     set xt [expr {$xc - $half - 3.0}]
     hwire m6 $yc $xt [expr {$xc - $half + 0.5}] 2.0
@@ -776,15 +827,15 @@ proc draw_gm {} {
     via via4 $xb $yb
     via via3 $xb $yb
     link sn $xb $yb
-    part_extent [expr {$xt - 1.0}] 0 [expr {$xb + 1.0}] [expr {$yc + $half + 0.6}]
+    part_extent [expr {$xt - 1.0}] $y [expr {$xb + 1.0}] [expr {$yc + $half + 0.6}]
     part_end {inp inn outp outn vcmfb vbn vbnc vbp vbpc pd vdd vss} bottom
 }
 
 # ============================================================================
 # fl_ind: parts, the channel between the two rows, power rails
 # ============================================================================
-# Cell A, the CMFB and cell B sit side by side in the same orientation above
-# the channel; pair C and the holds sit under it. Signals cross on Metal3
+# Cell A, the holds, the CMFB and cell B sit side by side, the gm cells in
+# the same orientation, above the channel; pair C sits under it. Signals cross on Metal3
 # tracks, pair C on TopMetal1 and power on Metal4 with Metal5 over it.
 
 proc place_part {cell name dx dy} {
@@ -808,12 +859,9 @@ proc draw_top {} {
     global partinfo rule
     load fl_ind
 
-    # bottom row, tops at y = 0
+    # pair C under the channel, its top at y = 0
     lassign $partinfo(pair_c,box) x1 y1 x2 y2
     place_part pair_c xcap [expr {-$x1}] [expr {-$y2}]
-    set x_next [expr {$x2 - $x1 + 4.0}]
-    lassign $partinfo(fl_hold,box) x1 y1 x2 y2
-    place_part fl_hold xhold [expr {$x_next - $x1}] [expr {-$y2}]
 
     # channel slots
     set signals {a b vcmfb_a vcmb vcm vbn vbnc vbp vbpc pd pdb t0 t1 t2}
@@ -823,14 +871,14 @@ proc draw_top {} {
         incr k
     }
     set slot(cn) [expr {1.0 + ($k + 1) * $rule(pitch)}]
-    set slot(cp) [expr {$slot(cn) + 5 * $rule(pitch)}]
+    set slot(cp) [expr {$slot(cn) + 12 * $rule(pitch)}]
     set slot(vss) [expr {$slot(cp) + 4.0}]
     set slot(vdd) [expr {$slot(vss) + 4.5}]
     set y_parts [expr {$slot(vdd) + 3.0}]
 
     # top row
     set x_next 10.0
-    foreach {cell name} {gm_cell xa cmfb_amp xcmfb gm_cell xb} {
+    foreach {cell name} {gm_cell xa fl_hold xhold cmfb_amp xcmfb gm_cell xb} {
         lassign $partinfo($cell,box) x1 y1 x2 y2
         place_part $cell $name [expr {$x_next - $x1}] [expr {$y_parts - $y1}]
         set x_next [expr {$x_next + $x2 - $x1 + 4.0}]
