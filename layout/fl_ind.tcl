@@ -253,6 +253,16 @@ proc element_size {element} {
     return [list [expr {$l + 0.68}] $w]
 }
 
+# Width of a row, from its first diffusion or body to its last
+proc row_span {elements} {
+    global rule
+    set span [expr {-$rule(gap)}]
+    foreach element $elements {
+        set span [expr {$span + [lindex [element_size $element] 0] + $rule(gap)}]
+    }
+    return $span
+}
+
 # Draw one row from x0 with its lowest edge at ybase; returns its top edge.
 # tapnet is the row's tie (vss: p+ substrate tap, vdd: n+ tap in an NWell).
 proc row {x0 ybase side elements tapnet {pitch 0}} {
@@ -683,7 +693,7 @@ proc draw_pair_c {} {
 }
 
 # ----------------------------------------------------------------------------
-# gm_cell: p side left, n side right, mirrored about the cell's centre
+# gm_cell: p side left, n side right, every row centred on x = 0
 # ----------------------------------------------------------------------------
 # n copies of one finger
 proc fingers {count element} {
@@ -757,10 +767,10 @@ proc draw_gm {} {
         [list n $gm(o_w) $gm(o_l) cop vbn aop] \
         [list n $gm(o_w) $gm(o_l) con vbn aon] \
         [list n $gm(o_w) $gm(o_l) vss vss vss]]
-    add_row sinks [concat $oc $os [list \
-        [list n $gm(vd_w) $gm(vd_l) vcg vbn svg] \
-        [list n $gm(pd_n_w) $gm(pd_l) pdb pd vss] \
-    ]] vss
+    add_row sinks [concat \
+        [list [list n $gm(vd_w) $gm(vd_l) vcg vbn svg]] $oc \
+        [list [list n $gm(pd_n_w) $gm(pd_l) pdb pd vss]]] vss
+    add_row sink_sources $os vss
 
     # X-node sources and their cascodes
     set pd [list p $gm(x_w) $gm(x_l) vdd vdd vdd]
@@ -803,14 +813,15 @@ proc draw_gm {} {
     # rows carrying the outputs and inputs sit next to the exit, to keep
     # pair C's wiring short
     set y 0.0
-    foreach key {sinks input m23c trim m23 xcasc xsrc tailc tail rbias rdeg} {
+    foreach key {sinks input m23c trim sink_sources m23 xcasc xsrc tailc tail rbias rdeg} {
         lassign $rows($key) elements tap
-        set y [expr {[row 0 $y 1 $elements $tap] + 0.6}]
+        set x0 [expr {-[row_span $elements] / 2.0}]
+        set y [expr {[row $x0 $y 1 $elements $tap] + 0.6}]
     }
 
     # lead-zero cap over the rows; its top plate leaves on TopMetal1
     set half [expr {$gm(cl_c) / 2.0}]
-    set xc [expr {$half + 9.0}]
+    set xc 0.0
     set yc [expr {$y + $half + 2.0}]
     place cap_cmim gm_cl $xc $yc w $gm(cl_c) l $gm(cl_c)
     set xt [expr {$xc - $half - 3.0}]
