@@ -50,53 +50,34 @@ set hold(c_w)        2       ;# xhold_cp, xhold_cn
 set hold(c_l)        0.5
 
 # ----------------------------------------------------------------------------
-# Sizes: gm_cell (W per finger, fingers)
+# Sizes: gm_cell, as in its schematic (MOS: W L fingers, rppd: W L)
 # ----------------------------------------------------------------------------
-set gm(x_rw)         7       ;# xrx
-set gm(x_w)          14      ;# xmx, 8 fingers
-set gm(x_l)          1
-set gm(xc_w)         14      ;# xmxc, 4 fingers
-set gm(xc_l)         0.5
-set gm(m1_w)         10      ;# xm1, 2 fingers
-set gm(m1_l)         0.45
-set gm(m2_w)         8       ;# xm2 xm3, 2 fingers
-set gm(m2_l)         0.4
-set gm(m2c_w)        16      ;# xm2c xm3c, 2 fingers
-set gm(m2c_l)        0.4
-set gm(tc_w)         14      ;# xmtc, 4 fingers
-set gm(tc_l)         0.5
-set gm(t_w)          14      ;# xmt, 4 fingers
-set gm(t_l)          1
-set gm(t_rw)         14      ;# xrt
-set gm(off_w)        1
-set gm(off_l)        0.5
-set gm(pd_p_w)       2
-set gm(pd_n_w)       1
-set gm(pd_l)         0.5
-set gm(vg_rw)        1       ;# xrvg
-set gm(vg_w)         16      ;# xmvg
-set gm(vg_l)         1
-set gm(vs_rw)        0.5     ;# xrvs
-set gm(vs_rl)        77
-set gm(vd_w)         4       ;# xmvd
-set gm(vd_l)         1
-set gm(vd_rw)        1       ;# xrvd
-set gm(g_rw)         2       ;# xrg
-set gm(g_rl)         12.1
-set gm(cl_rw)        2       ;# xrcl
-set gm(cl_rl)        1
-set gm(cl_c)         10.4    ;# xcl
-set gm(oc_w)         6       ;# xmocp xmocn, 2 fingers
-set gm(oc_l)         0.5
-set gm(o_w)          16      ;# xmop xmon, 2 fingers
-set gm(o_l)          1
-set gm(o_rw)         8       ;# xrop xron
-set gm(cm_rw)        1       ;# xrcp xrcn
-set gm(cm_w)         16      ;# xmcp xmcn
-set gm(cm_l)         1
-set gm(cmc_w)        16      ;# xmccp xmccn
-set gm(cmc_l)        0.5
-set gm(res_l)        19
+set gm(x)      {112  1     8}    ;# xmx
+set gm(xc)     {56   0.5   4}    ;# xmxc
+set gm(m1)     {20   0.45  2}    ;# xm1
+set gm(m2)     {16   0.4   2}    ;# xm2 xm3
+set gm(m2c)    {32   0.4   2}    ;# xm2c xm3c
+set gm(tc)     {56   0.5   4}    ;# xmtc
+set gm(t)      {56   1     4}    ;# xmt
+set gm(off)    {1    0.5   1}    ;# xmoff
+set gm(pdp)    {2    0.5   1}    ;# xmpdp
+set gm(pdn)    {1    0.5   1}    ;# xmpdn
+set gm(vg)     {16   1     1}    ;# xmvg
+set gm(vd)     {4    1     1}    ;# xmvd
+set gm(oc)     {12   0.5   2}    ;# xmocp xmocn
+set gm(o)      {32   1     2}    ;# xmop xmon
+set gm(cm)     {16   1     1}    ;# xmcp xmcn
+set gm(cmc)    {16   0.5   1}    ;# xmccp xmccn
+set gm(rx)     {7    19}         ;# xrx
+set gm(rt)     {14   19}         ;# xrt
+set gm(rvg)    {1    19}         ;# xrvg
+set gm(rvs)    {0.5  77}         ;# xrvs
+set gm(rvd)    {1    19}         ;# xrvd
+set gm(rg)     {2    12.1}       ;# xrg
+set gm(rcl)    {2    1}          ;# xrcl
+set gm(ro)     {8    19}         ;# xrop xron
+set gm(rcm)    {1    19}         ;# xrcp xrcn
+set gm(cl)     10.4              ;# xcl, square side
 
 # ----------------------------------------------------------------------------
 # Drawing rules of this script (um)
@@ -512,7 +493,7 @@ proc column_reach {net y} {
 # Power-down holds of b and of pair C
 # ----------------------------------------------------------------------------
 proc draw_holds {} {
-    global hold
+    global hold part
     part_begin fl_hold
     set part(quiet) {cp cn}
     set y [row 0 0 1 [list \
@@ -531,7 +512,7 @@ proc draw_holds {} {
 # cmfb_amp: sensing pairs, tails, loads
 # ----------------------------------------------------------------------------
 proc draw_cmfb {} {
-    global cmfb
+    global cmfb part
     part_begin cmfb_amp
     set part(quiet) {vp vn}
     set rl $cmfb(res_l)
@@ -695,119 +676,115 @@ proc draw_pair_c {} {
 # ----------------------------------------------------------------------------
 # gm_cell: p side left, n side right, every row centred on x = 0
 # ----------------------------------------------------------------------------
-# n copies of one finger
-proc fingers {count element} {
-    return [lrepeat $count $element]
-}
-
-# ABBA groups of a matched pair, count fingers each, between dummies
-proc interleave {count a b dummy} {
-    set elements [list $dummy]
-    for {set k 0} {$k < $count} {incr k 2} {
-        lappend elements $a $b $b $a
-    }
-    lappend elements $dummy
-    return $elements
-}
-
 # Rows are collected first and drawn in the order that suits the wiring
 proc add_row {key elements tap} {
     upvar 1 rows rows
     set rows($key) [list $elements $tap]
 }
 
+# One finger of a MOS given as {W L fingers}
+proc finger {kind size d g s} {
+    lassign $size w l count
+    return [list $kind [expr {double($w) / $count}] $l $d $g $s]
+}
+
+proc rppd {size a b} {
+    lassign $size w l
+    return [list r $w $l $a $b]
+}
+
+# A matched pair, ABBA in groups, an odd last finger as AB, dummies at the
+# ends tied to the row's rail
+proc pair_row {kind size a b rail} {
+    set count [lindex $size 2]
+    set finger_a [finger $kind $size {*}$a]
+    set finger_b [finger $kind $size {*}$b]
+    set dummy [finger $kind $size $rail $rail $rail]
+    set elements [list $dummy]
+    for {set k 0} {$k + 1 < $count} {incr k 2} {
+        lappend elements $finger_a $finger_b $finger_b $finger_a
+    }
+    if {$count % 2} {lappend elements $finger_a $finger_b}
+    lappend elements $dummy
+    return $elements
+}
+
+# Two matched pairs of one size (M2 and M3), each side ABBA, n side mirrored
+proc quad_row {kind size a b c d rail} {
+    set count [lindex $size 2]
+    set dummy [finger $kind $size $rail $rail $rail]
+    set elements [list $dummy]
+    foreach {first second} [list $a $b $d $c] {
+        set finger_1 [finger $kind $size {*}$first]
+        set finger_2 [finger $kind $size {*}$second]
+        for {set k 0} {$k < $count} {incr k 2} {
+            lappend elements $finger_1 $finger_2
+            if {$k + 1 < $count} {lappend elements $finger_2 $finger_1}
+        }
+    }
+    lappend elements $dummy
+    return $elements
+}
+
 proc draw_gm {} {
     global gm part
     part_begin gm_cell
-    set rl $gm(res_l)
     set part(quiet) {inp inn outp outn}
 
     # degeneration, lead zero and cascode-gate divider
     add_row rdeg [list \
-        [list r $gm(g_rw)  $gm(g_rl)  sp sn] \
-        [list r $gm(cl_rw) $gm(cl_rl) sp cla] \
-        [list r $gm(vs_rw) $gm(vs_rl) dvg vcg] \
+        [rppd $gm(rg)  sp sn] \
+        [rppd $gm(rcl) sp cla] \
+        [rppd $gm(rvs) dvg vcg] \
     ] vss
-
     add_row rbias [list \
-        [list r $gm(x_rw)  $rl vdd axp] \
-        [list r $gm(t_rw)  $rl vss atp] \
-        [list r $gm(o_rw)  $rl vss aop] \
-        [list r $gm(cm_rw) $rl vdd acp] \
-        [list r $gm(vg_rw) $rl vdd avg] \
-        [list r $gm(vd_rw) $rl vss svg] \
-        [list r $gm(cm_rw) $rl vdd acn] \
-        [list r $gm(o_rw)  $rl vss aon] \
-        [list r $gm(t_rw)  $rl vss atn] \
-        [list r $gm(x_rw)  $rl vdd axn] \
+        [rppd $gm(rx)  vdd axp] \
+        [rppd $gm(rt)  vss atp] \
+        [rppd $gm(ro)  vss aop] \
+        [rppd $gm(rcm) vdd acp] \
+        [rppd $gm(rvg) vdd avg] \
+        [rppd $gm(rvd) vss svg] \
+        [rppd $gm(rcm) vdd acn] \
+        [rppd $gm(ro)  vss aon] \
+        [rppd $gm(rt)  vss atn] \
+        [rppd $gm(rx)  vdd axn] \
     ] vss
 
-    # tails and their cascodes
-    set nd [list n $gm(t_w) $gm(t_l) vss vss vss]
-    add_row tail [interleave 4 \
-        [list n $gm(t_w) $gm(t_l) ctp vbn atp] \
-        [list n $gm(t_w) $gm(t_l) ctn vbn atn] $nd] vss
-    set nd [list n $gm(tc_w) $gm(tc_l) vss vss vss]
-    add_row tailc [interleave 4 \
-        [list n $gm(tc_w) $gm(tc_l) sp vbnc ctp] \
-        [list n $gm(tc_w) $gm(tc_l) sn vbnc ctn] $nd] vss
+    # tails and their cascodes, input pair
+    add_row tail  [pair_row n $gm(t)  {ctp vbn atp}  {ctn vbn atn}  vss] vss
+    add_row tailc [pair_row n $gm(tc) {sp vbnc ctp}  {sn vbnc ctn}  vss] vss
+    add_row input [pair_row n $gm(m1) {xp inp sp}    {xn inn sn}    vss] vss
 
-    # input pair
-    set nd [list n $gm(m1_w) $gm(m1_l) vss vss vss]
-    add_row input [interleave 2 \
-        [list n $gm(m1_w) $gm(m1_l) xp inp sp] \
-        [list n $gm(m1_w) $gm(m1_l) xn inn sn] $nd] vss
-
-    # output sinks and their cascodes, cascode-gate bias, power-down inverter
-    set oc [interleave 2 \
-        [list n $gm(oc_w) $gm(oc_l) outp inn cop] \
-        [list n $gm(oc_w) $gm(oc_l) outn inp con] \
-        [list n $gm(oc_w) $gm(oc_l) vss vss vss]]
-    set os [interleave 2 \
-        [list n $gm(o_w) $gm(o_l) cop vbn aop] \
-        [list n $gm(o_w) $gm(o_l) con vbn aon] \
-        [list n $gm(o_w) $gm(o_l) vss vss vss]]
+    # output sinks; their cascodes with the cascode-gate bias and the
+    # power-down inverter at the ends
     add_row sinks [concat \
-        [list [list n $gm(vd_w) $gm(vd_l) vcg vbn svg]] $oc \
-        [list [list n $gm(pd_n_w) $gm(pd_l) pdb pd vss]]] vss
-    add_row sink_sources $os vss
+        [list [finger n $gm(vd) vcg vbn svg]] \
+        [pair_row n $gm(oc) {outp inn cop} {outn inp con} vss] \
+        [list [finger n $gm(pdn) pdb pd vss]]] vss
+    add_row sink_sources [pair_row n $gm(o) {cop vbn aop} {con vbn aon} vss] vss
 
     # X-node sources and their cascodes
-    set pd [list p $gm(x_w) $gm(x_l) vdd vdd vdd]
-    add_row xsrc [interleave 8 \
-        [list p $gm(x_w) $gm(x_l) cxp vbp axp] \
-        [list p $gm(x_w) $gm(x_l) cxn vbp axn] $pd] vdd
-    set pd [list p $gm(xc_w) $gm(xc_l) vdd vdd vdd]
-    add_row xcasc [interleave 4 \
-        [list p $gm(xc_w) $gm(xc_l) xp vbpc cxp] \
-        [list p $gm(xc_w) $gm(xc_l) xn vbpc cxn] $pd] vdd
+    add_row xsrc  [pair_row p $gm(x)  {cxp vbp axp}  {cxn vbp axn}  vdd] vdd
+    add_row xcasc [pair_row p $gm(xc) {xp vbpc cxp}  {xn vbpc cxn}  vdd] vdd
 
     # M2 and M3, then their cascodes
-    set pd [list p $gm(m2_w) $gm(m2_l) vdd vdd vdd]
-    set m2p [list p $gm(m2_w) $gm(m2_l) d2p xp vdd]
-    set m3p [list p $gm(m2_w) $gm(m2_l) d3p xp vdd]
-    set m2n [list p $gm(m2_w) $gm(m2_l) d2n xn vdd]
-    set m3n [list p $gm(m2_w) $gm(m2_l) d3n xn vdd]
-    add_row m23 [list $pd $m2p $m3p $m3p $m2p $m2n $m3n $m3n $m2n $pd] vdd
-    set pd [list p $gm(m2c_w) $gm(m2c_l) vdd vdd vdd]
-    set m2p [list p $gm(m2c_w) $gm(m2c_l) sp vcg d2p]
-    set m3p [list p $gm(m2c_w) $gm(m2c_l) outp vcg d3p]
-    set m2n [list p $gm(m2c_w) $gm(m2c_l) sn vcg d2n]
-    set m3n [list p $gm(m2c_w) $gm(m2c_l) outn vcg d3n]
-    add_row m23c [list $pd $m2p $m3p $m3p $m2p $m2n $m3n $m3n $m2n $pd] vdd
+    add_row m23 [quad_row p $gm(m2) {d2p xp vdd} {d3p xp vdd} \
+        {d2n xn vdd} {d3n xn vdd} vdd] vdd
+    add_row m23c [quad_row p $gm(m2c) {sp vcg d2p} {outp vcg d3p} \
+        {sn vcg d2n} {outn vcg d3n} vdd] vdd
 
     # common-mode trim, cascode-gate diode, X clamps, power-down inverter
     add_row trim [list \
-        [list p $gm(cm_w)  $gm(cm_l)  vdd vdd vdd] \
-        [list p $gm(cmc_w) $gm(cmc_l) outp vbpc ccp] \
-        [list p $gm(cm_w)  $gm(cm_l)  ccp vcmfb acp] \
-        [list p $gm(off_w) $gm(off_l) xp pdb vdd] \
-        [list p $gm(vg_w)  $gm(vg_l)  dvg dvg avg] \
-        [list p $gm(pd_p_w) $gm(pd_l) pdb pd vdd] \
-        [list p $gm(off_w) $gm(off_l) xn pdb vdd] \
-        [list p $gm(cm_w)  $gm(cm_l)  ccn vcmfb acn] \
-        [list p $gm(cmc_w) $gm(cmc_l) outn vbpc ccn] \
-        [list p $gm(cm_w)  $gm(cm_l)  vdd vdd vdd] \
+        [finger p $gm(cm)  vdd vdd vdd] \
+        [finger p $gm(cmc) outp vbpc ccp] \
+        [finger p $gm(cm)  ccp vcmfb acp] \
+        [finger p $gm(off) xp pdb vdd] \
+        [finger p $gm(vg)  dvg dvg avg] \
+        [finger p $gm(pdp) pdb pd vdd] \
+        [finger p $gm(off) xn pdb vdd] \
+        [finger p $gm(cm)  ccn vcmfb acn] \
+        [finger p $gm(cmc) outn vbpc ccn] \
+        [finger p $gm(cm)  vdd vdd vdd] \
     ] vdd
 
     # rows carrying the outputs and inputs sit next to the exit, to keep
@@ -820,10 +797,10 @@ proc draw_gm {} {
     }
 
     # lead-zero cap over the rows; its top plate leaves on TopMetal1
-    set half [expr {$gm(cl_c) / 2.0}]
+    set half [expr {$gm(cl) / 2.0}]
     set xc 0.0
     set yc [expr {$y + $half + 2.0}]
-    place cap_cmim gm_cl $xc $yc w $gm(cl_c) l $gm(cl_c)
+    place cap_cmim gm_cl $xc $yc w $gm(cl) l $gm(cl)
     set xt [expr {$xc - $half - 3.0}]
     hwire m6 $yc $xt [expr {$xc - $half + 0.5}] 2.0
     rect m6 [expr {$xt - 1.0}] [expr {$yc - 1.0}] [expr {$xt + 1.0}] [expr {$yc + 1.0}]
