@@ -610,8 +610,8 @@ proc draw_pair_c {} {
 
     # top plates: n bus above the units, p bus below
     set plate [expr {$half_unit - 0.2}]
-    set yn [expr {$yu + $half_unit + 3.2}]
-    set yp [expr {$yu - $half_unit - 3.2}]
+    set yn [expr {$yu + $half_unit + 6.2}]
+    set yp [expr {$yu - $half_unit - 6.2}]
     set xn_first 1e9
     set xn_last -1e9
     set xp_last -1e9
