@@ -83,7 +83,6 @@ set gm(cl)     10.4              ;# xcl, square side
 # Drawing rules of this script (um)
 # ----------------------------------------------------------------------------
 set rule(pitch)      0.8     ;# track pitch on Metal2 and Metal3
-set rule(track)      0.3     ;# track and stub width
 set rule(gap)        0.9     ;# diffusion gap between neighbours in a row
 set rule(tap)        0.5     ;# tap diffusion height
 
@@ -166,7 +165,6 @@ proc part_begin {name} {
     array unset part
     set part(name)   $name
     set part(nets)   {}
-    set part(tracks) {}
     set part(links)  {}
     set part(reach)  {}
     set part(quiet)  {}
@@ -289,8 +287,6 @@ proc row {x0 ybase side elements tapnet {pitch 0}} {
     } else {
         set y0 [expr {$ybase + $u_end}]
     }
-    set part(row,$index,side) $side
-    set part(row,$index,y0)   $y0
 
     # channel tracks
     set k 0
@@ -392,7 +388,6 @@ proc row {x0 ybase side elements tapnet {pitch 0}} {
         set top_edge $y0
         part_extent $x_tap [expr {$y0 - $u_end}] $x_end $y0
     }
-    set part(row,$index,xend) $x_end
     return $top_edge
 }
 
