@@ -2,8 +2,9 @@
 * trim_cap.spice    3-bit switched cap_cmim trim bank
 * ============================================================================
 *
-* Set floating=1 where bot is a signal node (C2, bot at N2). The switch source
-* then sits near 1.65 V, so the switch is made wider.
+* Set floating=1 where bot is a signal node (C2, bot at N2), and 0 otherwise:
+* the sizes are linear in it. The switch source then sits near 1.65 V, so the
+* switch is made wider.
 * Switch junctions: as = ad = W x 0.34u, ps = pd = 2 (W + 0.34u).
 
 .subckt trim_cap top bot t0 t1 t2 vss cnom=3.70p cpar=0 floating=0
@@ -21,7 +22,7 @@
 * +10%. Grounded: R_on x W is 2.2 kOhm um, so 28 um/pF gives 0.09 ns.
 * Floating: with the source at 1.65 V R_on x W is 12 kOhm um, so 150 um/pF
 * gives 0.1 ns.
-.param wswitch   = {cunit/1p*(floating > 0.5 ? 150u : 28u)}
+.param wswitch   = {cunit/1p*(28u + floating*122u)}
 
 * Off-unit residual: drain junction and overlap (0.75 fF/um), wire and plate
 * parasitics, in series with the unit.
@@ -31,13 +32,16 @@
 * The 4x unit is off at code 3. In grounded use its residual and the top wire
 * appear between top and bot, so the fixed part gives them back.
 .param cwiretop  = 5f
-.param cfixed    = {0.780*cnom - cpar - (floating > 0.5 ? 0 : 4*cresidual + cwiretop)}
-.param sidefixed = {(sqrt(16*cperim*cperim + 4*carea*cfixed) - 4*cperim)/(2*carea)}
+.param cfixed    = {0.780*cnom - cpar - (1 - floating)*(4*cresidual + cwiretop)}
+* The fixed part is two equal plates, so that two banks drawn side by side
+* can be cross-coupled against a gradient.
+.param sidefixed = {(sqrt(16*cperim*cperim + 2*carea*cfixed) - 4*cperim)/(2*carea)}
 
 * ----------------------------------------------------------------------------
 * Fixed part
 * ----------------------------------------------------------------------------
-xcfix top bot cap_cmim w={sidefixed} l={sidefixed}
+xcfixa top bot cap_cmim w={sidefixed} l={sidefixed}
+xcfixb top bot cap_cmim w={sidefixed} l={sidefixed}
 
 * ----------------------------------------------------------------------------
 * Switched units, one cap and one switch per cell
