@@ -4,6 +4,7 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/ladder.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac func hd3 noise wake idd pd gm_loop cmfb_loop cmfb_start port
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 SETUP   := build/.setup
@@ -20,13 +21,14 @@ all: $(SETUP)
 # ----------------------------------------------------------------------------
 # Tests and sign-off, as CI runs them
 # ----------------------------------------------------------------------------
-check: test signoff
+check: test layout layout-rules signoff
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, even after one has failed, and any failure fails.
 signoff: $(SETUP)
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Longer sweeps, outside CI
