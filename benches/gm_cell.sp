@@ -5,6 +5,8 @@ gm_cell bench: Gm, output impedance, HD3, noise and supply current
 
 .include ../circuits/gm_cell.spice
 
+.param vincm = 1.65
+
 * ----------------------------------------------------------------------------
 * Bias, from its own supply so that idd_ma is the cell's alone
 * ----------------------------------------------------------------------------
@@ -21,7 +23,7 @@ vddc     vddc  0      {vdd}
 vpd      pd    0      0
 
 * The source resistors are noiseless so the noise figures are the cell's own.
-vcm      cm    0      1.65
+vcm      cm    0      {vincm}
 vid      dp    0      dc 0 ac 1 sin(0 75m 5meg)
 eip      ip    cm     dp    0     0.5
 ein      in    cm     dp    0     -0.5
@@ -36,7 +38,7 @@ xgm      inp   inn    outp  outn  vcmb  vbn   vbnc  vbp   vbpc  pd  vddc  0  gm_
 
 vmp      outp  om     dc 0 ac 0
 vmn      outn  om     dc 0 ac 0
-vom      om    0      1.65
+vom      om    0      {vincm}
 
 * output currents as voltages for noise, 1 V per A
 hop      iop   0      vmp   1
@@ -44,6 +46,8 @@ hdiff    idf   iop    vmn   -1
 
 .control
 set num_threads=1
+* the lone cell settles only with a finer transient op
+optran 0 0 0 2n 3u 0
 
 * Gm and input capacitance
 ac lin 1 1meg 1meg

@@ -3,11 +3,13 @@ gm_loop bench: local loop of a gm_cell input follower, broken by a probe
 * gm_loop.sp    phase margin of the super source follower loop
 * ============================================================================
 * The p follower's loop is broken between M1's drain and the M2/M3 gates,
-* the n follower's is closed. The inputs come from 1 kohm at 1.65 V, as a
-* ladder node, and each output drives 7 pF held at 1.65 V through 100 kohm.
+* the n follower's is closed. The inputs come from 1 kohm at the ladder's
+* common mode (vincm), and each output drives 7 pF held there through
+* 100 kohm.
 
 .include ../circuits/gm_cell.spice
 
+.param vincm = 1.65
 .param probe_v = 0
 .param probe_i = 0
 
@@ -26,10 +28,10 @@ xbias  ibias pd vbn vbnc vbp vbpc vcmb vbsf vcm vdd 0  bias_gen
 * ----------------------------------------------------------------------------
 * Cell in the filter's conditions
 * ----------------------------------------------------------------------------
-vin        in_cm  0  1.65
+vin        in_cm  0  {vincm}
 rin_p      in_cm  inp  1k
 rin_n      in_cm  inn  1k
-vout       out_cm 0  1.65
+vout       out_cm 0  {vincm}
 rout_p     outp  out_cm  100k
 rout_n     outn  out_cm  100k
 cload_p    outp  0  7p

@@ -2,13 +2,15 @@ port bench: floating inductor impedance at 5 MHz against C/Gm^2
 * ============================================================================
 * port.sp    Gm of a lone gm_cell, Z(a,b) of fl_ind and its drawn CL
 * ============================================================================
-* Port a is driven by an AC current with b held at 1.65 V, and 2 kohm
-* from a to 1.65 V carries cell B's common-mode error. L comes from the
+* Port a is driven by an AC current with b held at vincm, and 2 kohm
+* from a to vincm carries cell B's common-mode error. L comes from the
 * imaginary part of the inductor's admittance, Q from its ratio to the
-* real part. The drawn CL is a third trim_cap with the same code. The
-* CMFB takes the ladder's 1.65 V as its reference, as in lpf_top.
+* real part, at 18 MHz and codes 0, 3 and 7. The drawn CL is a third
+* trim_cap with the same code. The CMFB takes the ladder's common mode
+* (vincm) as its reference, as in lpf_top.
 
 .param code = 3
+.param vincm = 1.65
 .param cnode = 6.97p
 .param cpar_c = 0.17p
 
@@ -35,15 +37,15 @@ xctrl  pd_pin trim0 trim1 trim2 pd pdb t0 t1 t2 vdd 0  ctrl
 xbias  ibias pd vbn vbnc vbp vbpc vcmb vbsf vcm_div vdd 0  bias_gen
 
 * ----------------------------------------------------------------------------
-* Lone gm_cell, 1 V differential AC, outputs into 1.65 V meters
+* Lone gm_cell, 1 V differential AC, outputs into meters at vincm
 * ----------------------------------------------------------------------------
-vgm_p    gm_in_p   0  dc 1.65 ac 0.5
-vgm_n    gm_in_n   0  dc 1.65 ac 0.5 180
+vgm_p    gm_in_p   0  dc {vincm} ac 0.5
+vgm_n    gm_in_n   0  dc {vincm} ac 0.5 180
 rgm_p    gm_in_p   gm_p  50
 rgm_n    gm_in_n   gm_n  50
 vmeter_p gm_out_p  gm_cm  0
 vmeter_n gm_out_n  gm_cm  0
-vgm_cm   gm_cm     0  1.65
+vgm_cm   gm_cm     0  {vincm}
 xgm  gm_p gm_n gm_out_p gm_out_n vcmb vbn vbnc vbp vbpc pd vdd 0  gm_cell
 
 * ----------------------------------------------------------------------------
@@ -51,14 +53,14 @@ xgm  gm_p gm_n gm_out_p gm_out_n vcmb vbn vbnc vbp vbpc pd vdd 0  gm_cell
 * ----------------------------------------------------------------------------
 iport    0      a  dc 0 ac 1
 rport    a      port_cm  2k
-vport_cm port_cm 0  1.65
-vport_b  b      0  1.65
+vport_cm port_cm 0  {vincm}
+vport_b  b      0  {vincm}
 xl  a b t0 t1 t2 port_cm vcmb vbn vbnc vbp vbpc pd pdb vdd 0  fl_ind
 
 * ----------------------------------------------------------------------------
 * Drawn CL alone
 * ----------------------------------------------------------------------------
-vcap  cap_top  0  dc 1.65 ac 1
+vcap  cap_top  0  dc {vincm} ac 1
 xcap  cap_top 0 t0 t1 t2 0  trim_cap  cnom={cnode} cpar={cpar_c}
 
 .control
@@ -78,6 +80,18 @@ let l_uh = 1e6*port_l
 let cl_pf = 1e12*port_c/2
 let l_error_pct = 100*abs(port_l/port_l_expected - 1)
 print gm_us l_uh cl_pf l_error_pct
+
+ac lin 1 18e6 18e6
+let port_y3 = 1/v(a) - 1/2k
+let q_code3 = -imag(port_y3)/real(port_y3)
+print q_code3
+
+alterparam code=0
+reset
+ac lin 1 18e6 18e6
+let port_y0 = 1/v(a) - 1/2k
+let q_code0 = -imag(port_y0)/real(port_y0)
+print q_code0
 
 alterparam code=7
 reset

@@ -15,7 +15,7 @@ xmref    ibias  ibias  sref   vss  sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p 
 xrref    sref   vss    vss    rppd w=1u l=19u
 
 * ----------------------------------------------------------------------------
-* Load bias, vbp diode of four units
+* PMOS unit diode of four units, for the feeds and vcmb
 * ----------------------------------------------------------------------------
 * The feeds run at about 2.2 V drain against 1 V at the pin, which adds 4%
 * at tt, so their width is trimmed by that much.
@@ -23,6 +23,14 @@ xmpf     praw   ibias  fps    vss  sg13_hv_nmos w=15.4u l=1u  as=5.24p ad=5.24p 
 xrpf     fps    vss    vss    rppd w=4u l=19u
 xrpd     vdd    pds    vss    rppd w=4u l=19u
 xmpd     praw   praw   pds    vdd  sg13_hv_pmos w=64u  l=1u   ng=4 as=21.8p ad=21.8p ps=131u pd=131u
+
+* ----------------------------------------------------------------------------
+* X-source bias, vbp diode of two units over 0.45 V of rppd
+* ----------------------------------------------------------------------------
+xmqf     qraw   ibias  qfs    vss  sg13_hv_nmos w=7.7u l=1u   as=2.62p ad=2.62p ps=16.1u pd=16.1u
+xrqf     qfs    vss    vss    rppd w=2u l=19u
+xrqd     vdd    qds    vss    rppd w=2u l=85.5u
+xmqd     qraw   qraw   qds    vdd  sg13_hv_pmos w=16u  l=1u   as=5.44p ad=5.44p ps=32.7u pd=32.7u
 
 * ----------------------------------------------------------------------------
 * Tail bias, vbn diode of four units
@@ -33,7 +41,7 @@ xmnd     nraw   nraw   nds    vss  sg13_hv_nmos w=16u  l=1u   as=5.44p ad=5.44p 
 xrnd     nds    vss    vss    rppd w=4u l=19u
 
 * ----------------------------------------------------------------------------
-* Cascode levels, two units each
+* vbpc cascode level and vbnc tail and sink level, two units each
 * ----------------------------------------------------------------------------
 * A cascode-sized diode over 0.4 V of rppd puts the unit drain 0.4 V from
 * its rail at every corner.
@@ -44,8 +52,9 @@ xmcd     pcraw  pcraw  cds    vdd  sg13_hv_pmos w=32u  l=0.5u ng=2 as=10.9p ad=1
 
 xrgf     vdd    gfs    vss    rppd w=2u l=19u
 xmgf     ncraw  praw   gfs    vdd  sg13_hv_pmos w=32u  l=1u   ng=2 as=10.9p ad=10.9p ps=65.4u pd=65.4u
-xmgd     ncraw  ncraw  gds    vss  sg13_hv_nmos w=8u   l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xrgd     gds    vss    vss    rppd w=2u l=76u
+* vbnc unit: 8u/1u over 0.25 V of rppd at 20 uA
+xmgd     ncraw  ncraw  gds    vss  sg13_hv_nmos w=16u  l=1u   as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xrgd     gds    vss    vss    rppd w=2u l=47.5u
 
 * ----------------------------------------------------------------------------
 * Fast replica, on from pd falling until just after the shot
@@ -69,6 +78,11 @@ xsnfr    nfr    boost  nrep   vss  sg13_hv_nmos w=8u   l=0.5u as=2.72p ad=2.72p 
 xmndr    nrep   nrep   ndrs   vss  sg13_hv_nmos w=48u  l=1u   ng=3 as=16.3p ad=16.3p ps=98u pd=98u
 xrndr    ndrs   vss    vss    rppd w=12u l=19u
 
+xmqfr    qrep   ibrep  qfrs   vss  sg13_hv_nmos w=23.1u l=1u  ng=2 as=7.85p ad=7.85p ps=47.6u pd=47.6u
+xrqfr    qfrs   vss    vss    rppd w=6u l=19u
+xrqdr    vdd    qdrs   vss    rppd w=6u l=85.5u
+xmqdr    qrep   qrep   qdrs   vdd  sg13_hv_pmos w=48u  l=1u   ng=3 as=16.3p ad=16.3p ps=98u pd=98u
+
 xmcfr    pcrep  ibrep  cfrs   vss  sg13_hv_nmos w=46.2u l=1u  ng=3 as=15.7p ad=15.7p ps=94.4u pd=94.4u
 xrcfr    cfrs   vss    vss    rppd w=12u l=19u
 xrcdr    vdd    cdrs   vss    rppd w=12u l=76u
@@ -77,8 +91,8 @@ xmcdr    pcrep  pcrep  cdrs   vdd  sg13_hv_pmos w=192u l=0.5u ng=12 as=65.3p ad=
 xrgfr    vdd    gfrs   vss    rppd w=6u l=19u
 xmgfr    gfr    prep   gfrs   vdd  sg13_hv_pmos w=96u  l=1u   ng=6 as=32.6p ad=32.6p ps=196u pd=196u
 xsgfr    gfr    boost  ncrep  vss  sg13_hv_nmos w=8u   l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmgdr    ncrep  ncrep  gdrs   vss  sg13_hv_nmos w=24u  l=0.5u ng=2 as=8.16p ad=8.16p ps=49.4u pd=49.4u
-xrgdr    gdrs   vss    vss    rppd w=6u l=76u
+xmgdr    ncrep  ncrep  gdrs   vss  sg13_hv_nmos w=48u  l=1u   ng=3 as=16.3p ad=16.3p ps=98u pd=98u
+xrgdr    gdrs   vss    vss    rppd w=6u l=47.5u
 
 * ----------------------------------------------------------------------------
 * Line filters
@@ -90,7 +104,7 @@ xfs      nraw   vbsf   vss    rppd w=0.5u l=786u
 xcs      vbsf   vss    cap_cmim w=26u l=26u
 xfnc     ncraw  vbnc   vss    rppd w=0.5u l=520u
 xcnc     vbnc   vss    cap_cmim w=26u l=26u
-xfp      praw   vbp    vss    rppd w=0.5u l=224u
+xfp      qraw   vbp    vss    rppd w=0.5u l=224u
 xcp      vbp    vdd    cap_cmim w=26u l=26u
 xfpc     pcraw  vbpc   vss    rppd w=0.5u l=393u
 xcpc     vbpc   vdd    cap_cmim w=26u l=26u
@@ -148,7 +162,7 @@ xmi7n    boostb boost  vss    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p p
 xbn      nrep   shot   vbn    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbs      nrep   shot   vbsf   vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbnc     ncrep  shot   vbnc   vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbp      prep   shotb  vbp    vdd  sg13_hv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+xbp      qrep   shotb  vbp    vdd  sg13_hv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.7u pd=24.7u
 xbpc     pcrep  shotb  vbpc   vdd  sg13_hv_pmos w=8u  l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xbpcn    pcrep  shot   vbpc   vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbm      prep   shotb  vcmb   vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -191,11 +205,13 @@ xkm      vcmb   pdb    vdd    vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p p
 cwref    ibias  vss  20f
 cwn      nraw   vss  15f
 cwp      praw   vss  15f
+cwq      qraw   vss  10f
 cwnc     ncraw  vss  10f
 cwpc     pcraw  vss  10f
 cwshot   shot   vss  20f
 cwshotb  shotb  vss  20f
 cwprep   prep   vss  20f
+cwqrep   qrep   vss  10f
 cwnrep   nrep   vss  20f
 cwibrep  ibrep  vss  10f
 cwboost  boost  vss  30f
