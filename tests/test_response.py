@@ -25,7 +25,6 @@ def rc_magnitude(frequency, capacitance):
 # Known RC section
 # ----------------------------------------------------------------------------
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_rc_section_from_ngspice_returns_its_corner(tmp_path):
     shutil.copy(CASES / "rc_section.sp", tmp_path)
     subprocess.run(["ngspice", "-b", "rc_section.sp"], cwd=tmp_path, check=True, capture_output=True)
