@@ -1,22 +1,26 @@
 * ============================================================================
 * filter_fixture.inc    supplies, bias, pins and loads of lpf_top
 * ============================================================================
-* The bench defines the input sources (nodes in_p_src, in_n_src) and the
-* power-down drive (node pd_drive).
+* The bench defines the input sources (nodes in_p_src, in_n_src) at the
+* common mode vincm, and the power-down drive (node pd_drive).
 
 .include ../circuits/lpf_top.spice
 
-.param code = 3
+.param code         = 3
+.param vincm        = 1.65
+.param supply_start = {vdd}
 .csparam corner_vdd = {vdd}
 
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-vsupply   vdd        0  {vdd}
-vbench    bench_vdd  0  {vdd}
+* A power-on start sets supply_start to 0, so that both supplies ramp up
+* over the first 1 us of the transient.
+vsupply   vdd        0  dc {vdd}  pwl(0 {supply_start} 1u {vdd})
+vbench    bench_vdd  0  dc {vdd}  pwl(0 {supply_start} 1u {vdd})
 
 * ----------------------------------------------------------------------------
-* 100 ohm differential source, 1.65 V common mode
+* 100 ohm differential source
 * ----------------------------------------------------------------------------
 rsource_p  in_p_src  inp  50
 rsource_n  in_n_src  inn  50

@@ -7,8 +7,8 @@ hd3 bench: lpf_top with a 5 MHz, 300 mVpp differential tone
 
 .include filter_fixture.inc
 
-vin_p     in_p_src  0  dc 1.65 sin(1.65 0.075 5e6 0 0 0)   ac 0.5
-vin_n     in_n_src  0  dc 1.65 sin(1.65 0.075 5e6 0 0 180) ac 0.5 180
+vin_p     in_p_src  0  dc {vincm} sin({vincm} 0.075 5e6 0 0 0)   ac 0.5
+vin_n     in_n_src  0  dc {vincm} sin({vincm} 0.075 5e6 0 0 180) ac 0.5 180
 vpd       pd_drive  0  0
 
 .include trim_search.ctl

@@ -5,8 +5,8 @@ idd bench: supply current of lpf_top, awake
 
 .include filter_fixture.inc
 
-vin_p     in_p_src  0  dc 1.65 ac 0.5
-vin_n     in_n_src  0  dc 1.65 ac 0.5 180
+vin_p     in_p_src  0  dc {vincm} ac 0.5
+vin_n     in_n_src  0  dc {vincm} ac 0.5 180
 vpd       pd_drive  0  0
 
 .include trim_search.ctl

@@ -7,8 +7,8 @@ pd bench: supply current of lpf_top in power-down
 
 .include filter_fixture.inc
 
-vin_p     in_p_src  0  dc 1.65 ac 0.5
-vin_n     in_n_src  0  dc 1.65 ac 0.5 180
+vin_p     in_p_src  0  dc {vincm} ac 0.5
+vin_n     in_n_src  0  dc {vincm} ac 0.5 180
 vpd       pd_drive  0  dc 0 pulse(0 {vdd} 100n 5n 5n 1 2)
 
 .include trim_search.ctl

@@ -18,7 +18,8 @@ xrbias sbias 0 0 rppd w=1u l=19u
 * ----------------------------------------------------------------------------
 * Follower under test, from a ladder-like 1 kOhm source
 * ----------------------------------------------------------------------------
-vin    src 0 dc 1.65 ac 1 sin(1.65 40m 5meg)
+.param vincm = 1.65
+vin    src 0 dc {vincm} ac 1 sin({vincm} 40m 5meg)
 rsrc   src in 1k
 xdut   in out vbsf 0 vdd 0 sf_buf
 cadc   out 0 2p

@@ -26,12 +26,13 @@ def deck(header, netlist, folder):
     search = (BENCHES / "trim_search.ctl").read_text()
     return "\n".join([
         "* ac bench of lpf_top",
-        f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{BENCHES}/filter_fixture.inc"',
-        "vin_p in_p_src 0 dc 1.65 ac 0.5",
-        "vin_n in_n_src 0 dc 1.65 ac 0.5 180",
+        "vin_p in_p_src 0 dc {vincm} ac 0.5",
+        "vin_n in_n_src 0 dc {vincm} ac 0.5 180",
         "vpd pd_drive 0 0",
+        # last, so that a corner's own vincm overrides the fixture's
+        f'.include "{header}"',
         search,
         ".control",
         "set wr_singlescale",

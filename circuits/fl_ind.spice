@@ -28,11 +28,24 @@ xcap_n   cn vss t0 t1 t2 vss  trim_cap  cnom=6.97p cpar=0.17p
 * ----------------------------------------------------------------------------
 * N2 has no DC path of its own, so b is shorted to a in power-down. Pair C
 * is held at a too, so that the CMFB starts near its level rather than
-* slewing 7 pF from a rail with the 20 uA trim of cell A. The holds are
-* released by vbn itself, once the tail bias has risen past an NMOS
-* threshold, and not by pd, which falls before the cells are biased.
-xhold_pu   hold pdb vdd vdd  sg13_hv_pmos  w=1u l=0.5u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhold_det  hold vbn vss vss  sg13_hv_nmos  w=1u l=1u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* slewing 7 pF from a rail with the 20 uA trim of cell A. In power-down pdb
+* pulls hold up. Otherwise hold is the drain node of a one-unit replica of
+* a gm_cell tail against 0.8 units of its X-node source, so the holds stay
+* closed until the tail could carry M2's share, after PD falls and at
+* power-on alike. A starved tail turns M2 and M3 off, and cell A then pulls
+* pair C down faster than the CMFB can pull it up.
+xhold_pu   hold   pdb  vdd    vdd  sg13_hv_pmos w=1u    l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+
+* source, 0.8 PU (16 uA), cascoded as the X-node source
+xhold_rps  vdd    hps  vss    rppd              w=0.8u  l=19u
+xhold_ps   hpc    vbp  hps    vdd  sg13_hv_pmos w=12.8u l=1u   as=4.35p ad=4.35p ps=26.3u  pd=26.3u
+xhold_pc   hold   vbpc hpc    vdd  sg13_hv_pmos w=6.4u  l=0.5u as=2.18p ad=2.18p ps=13.5u  pd=13.5u
+
+* sink, 1 NU (20 uA), cascoded as the tail
+xhold_nc   hold   vbnc hnc    vss  sg13_hv_nmos w=4u    l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xhold_ns   hnc    vbn  hns    vss  sg13_hv_nmos w=4u    l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xhold_rns  hns    vss  vss    rppd              w=1u    l=19u
+
 xhold_sw   a    hold b   vss sg13_hv_nmos  w=4u l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * about 2 kohm on, so 7 pF behind RS settles in some 30 ns
 xhold_cp   a    hold cp  vss sg13_hv_nmos  w=2u l=0.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -46,5 +59,5 @@ cwire_b     b       vss  30f
 cwire_cp    cp      vss  25f
 cwire_cn    cn      vss  25f
 cwire_cmfb  vcmfb_a vss  10f
-cwire_hold  hold    vss  5f
+cwire_hold  hold    vss  10f
 .ends fl_ind

@@ -9,26 +9,28 @@
 * ----------------------------------------------------------------------------
 * Follower
 * ----------------------------------------------------------------------------
-* 40u keeps Vgs near 1 V at 0.4 mA and Cin below 30 fF
-xfol   vdd in out vss sg13_hv_nmos w=40u l=0.45u ng=4
-+      as=13.6p ad=13.6p ps=80.68u pd=80.68u
+* 80u in 5u fingers: twice the gm and gate area of a 40u device lower its
+* thermal and flicker noise, and short fingers its gate-resistance noise.
+* Vgs drops by about 80 mV, which leaves the sink more room at ss_cold.
+xfol   vdd in out vss sg13_hv_nmos w=80u l=0.45u ng=16
++      as=27.2p ad=27.2p ps=160.68u pd=160.68u
 
 * ----------------------------------------------------------------------------
 * Current sink, 20 units, no cascode
 * ----------------------------------------------------------------------------
-* At ss_cold with 1.5 V at the input the output sits near 0.45 V, which leaves
-* no room for a cascode above the degenerated sink.
-xsink  out gsink ssink vss sg13_hv_nmos w=80u l=1u ng=8
+* The unit density and the 0.1 V of degeneration match bias_gen's vbsf
+* diode, so the mirror holds 0.4 mA at every corner. 5u fingers keep the
+* gate-resistance noise low.
+xsink  out vbsf ssink vss sg13_hv_nmos w=80u l=1u ng=16
 +      as=27.2p ad=27.2p ps=160.68u pd=160.68u
 xrsink ssink vss vss rppd w=20u l=19u
 
 * ----------------------------------------------------------------------------
-* Bias line and power-down clamp
+* Power-down clamp
 * ----------------------------------------------------------------------------
-* The series rppd (20 kOhm) keeps the local clamp from pulling on the shared
-* vbsf line while pd and the bias lines change state.
-xrbias vbsf gsink vss rppd w=1u l=75u
-xclamp gsink pd vss vss sg13_hv_nmos w=1u l=0.45u
+* The sink gate sits directly on the filtered vbsf line. A series resistor
+* there, with no bypass, set the filter's noise floor.
+xclamp vbsf pd vss vss sg13_hv_nmos w=1u l=0.45u
 +      as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
@@ -36,6 +38,5 @@ xclamp gsink pd vss vss sg13_hv_nmos w=1u l=0.45u
 * ----------------------------------------------------------------------------
 cwout  out   vss 20f
 cwin   in    vss 5f
-cwgate gsink vss 5f
 
 .ends sf_buf

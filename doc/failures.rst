@@ -125,3 +125,42 @@ The error 1 us after release is 7 to 15 mV and the CMFB keeps 58 degrees of
 phase margin. The powered-down start then needed 2 ns steps in the transient
 operating point, as did the open loops of gm_loop and cmfb_loop.
 
+
+14. Rail starts that began at the settled level
+===============================================
+
+The transient operating point ignores .ic, so both rail starts of the first
+start-up bench began with pair C at 1.650 V. The bench now writes every
+settled node voltage with wrnodev and starts a second run from that file
+with uic. A rail node set alone still began 1.6 V from its rail, because
+each cap_cmim holds its charge on an inner node behind 55 mohm. The inner
+plates and the switched-off units of every bank on a rail node are now
+moved with it, and the bench fails when a started node is more than 0.1 V
+from its rail at t = 0.
+
+15. Pair C at power-on
+======================
+
+With the supply ramped from 0 V in 1 us and PD low, pdb rose with the
+supply, so the holds never closed, and pair C was 0.6 V below vcm 1 us
+after the supply was up at ss_hot (0.2 V at ff_hot). The tail bias line
+was still about 10% low then, so M2 and M3 were off and cell A pulled pair
+C down while the CMFB's input pairs were out of range. A hold that followed
+vbn through a ratioed inverter did not help either, because it released at
+vbn of about 0.8 V while the supply was still near 2 V, too low for the
+NMOS hold switches to conduct. The hold now follows a one-unit replica of
+the tail against 0.8 units of the X-node source, which keeps pair C and b
+at a until the tail could carry M2's share. The error 1 us after the
+supply is up fell to 18 mV at ss_hot and 21 mV at ff_hot, where 15 mV is
+the settled CMFB error and the rest is the bias lines still creeping
+through their filters.
+
+16. Follower noise
+==================
+
+sf_buf's 20 kohm rppd in series with the sink gate, with no bypass, gave
+98 uVrms of the 217 uVrms input-referred noise at tt. It is removed, since
+the vbsf line is already filtered in bias_gen and clamped in power-down.
+The follower doubled to 80 um in 5 um fingers lowers its own thermal,
+flicker and gate-resistance noise, so sf_buf's share fell from 107 to
+34 uVrms at tt. Its input capacitance rose from 28 to 49 fF.

@@ -1,0 +1,217 @@
+# ============================================================================
+# startbench.py    CMFB start-up of lpf_top from the rails and at power-on
+# ============================================================================
+# A transient operating point ignores .ic, so a start from chosen node
+# voltages must run with uic, and then every node that .ic does not name
+# starts at 0 V. The first ngspice run therefore writes every settled node
+# voltage (wrnodev), and the second starts from that file with only pair C
+# and the ladder nodes moved to a rail.
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+ERRORS = re.compile(r"^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted", re.M)
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+RAIL_NODES = (
+    "xdut.xl2_p.cp", "xdut.xl2_p.cn", "xdut.xl2_n.cp", "xdut.xl2_n.cn",
+    "xdut.n1p", "xdut.n1n", "xdut.n2p", "xdut.n2n",
+)
+STARTS = ("vdd", "vss", "poweron")
+
+# capacitor banks that move with a rail node, by instance prefix
+BANKS = {
+    "xdut.xl2_p.xcap_p.": "xdut.xl2_p.cp",
+    "xdut.xl2_p.xcap_n.": "xdut.xl2_p.cn",
+    "xdut.xl2_n.xcap_p.": "xdut.xl2_n.cp",
+    "xdut.xl2_n.xcap_n.": "xdut.xl2_n.cn",
+    "xdut.xc1_p.": "xdut.n1p",
+    "xdut.xc1_n.": "xdut.n1n",
+    "xdut.xc2_p.": "xdut.n1p",
+    "xdut.xc2_n.": "xdut.n1n",
+    "xdut.xc3_p.": "xdut.n2p",
+    "xdut.xc3_n.": "xdut.n2n",
+}
+HELD_AT_VSS_V = 0.05
+
+# a start more than this far from its rail at t = 0 did not start there
+START_TOLERANCE_V = 0.1
+
+
+class StartError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def fixture(header, netlist):
+    # the header goes last, so that a corner's own vincm overrides the fixture's
+    return [
+        f'.include "{netlist}"',
+        f'.include "{BENCHES}/filter_fixture.inc"',
+        "vin_p in_p_src 0 dc {vincm} ac 0.5",
+        "vin_n in_n_src 0 dc {vincm} ac 0.5 180",
+        "vpd pd_drive 0 0",
+        f'.include "{header}"',
+    ]
+
+
+def measure(start, at):
+    """Control lines that print pair C's error at time at, and the start levels."""
+    lines = [
+        "let cm_p = (v(xdut.xl2_p.cp) + v(xdut.xl2_p.cn))/2 - v(xdut.vcm)",
+        "let cm_n = (v(xdut.xl2_n.cp) + v(xdut.xl2_n.cn))/2 - v(xdut.vcm)",
+        f"meas tran {start}_cm_p find cm_p at={at}",
+        f"meas tran {start}_cm_n find cm_n at={at}",
+        f"let {start}_error_p_mv = 1e3*{start}_cm_p",
+        f"let {start}_error_n_mv = 1e3*{start}_cm_n",
+        f"echo {start}_error_p_mv = $&{start}_error_p_mv",
+        f"echo {start}_error_n_mv = $&{start}_error_n_mv",
+        f"let {start}_supply_at_0 = v(vdd)[0]",
+        f"echo {start}_supply_at_0 = $&{start}_supply_at_0",
+    ]
+    for index, node in enumerate(RAIL_NODES):
+        lines += [f"let {start}_node{index}_at_0 = v({node})[0]",
+                  f"echo {start}_node{index}_at_0 = $&{start}_node{index}_at_0"]
+    return lines
+
+
+def settle_deck(header, netlist, folder):
+    return "\n".join([
+        "* cmfb_start: trim search, settled node voltages, power-on start",
+        *fixture(header, netlist),
+        (BENCHES / "trim_search.ctl").read_text(),
+        ".control",
+        "echo trim_code = $trim_best",
+        "tran 1n 100n",
+        f"wrnodev {folder}/settled.ic",
+        "",
+        "* every node from 0 V, supply ramped over 1 us",
+        "alterparam supply_start=0",
+        "reset",
+        "tran 1n 2.05u uic",
+        *measure("poweron", "2u"),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def rail_ic(settled, rail_nodes=RAIL_NODES, banks=BANKS):
+    """Settled .ic lines with the rail nodes, and what floats with them, moved.
+
+    Each rail node is set to the parameter start_level. A capacitor bank on a
+    rail node moves with it: its plates behind the cap_cmim series resistor,
+    and its switched-off units, shift by the same step. Plates held at VSS by
+    a closed switch stay there.
+    """
+    settled_levels = {}
+    for line in settled.splitlines():
+        match = re.match(r"^\.ic v\(([^)]+)\) = (\S+)$", line.strip())
+        if not match:
+            continue
+        try:
+            settled_levels[match[1]] = float(match[2])
+        except ValueError:
+            raise StartError(f"settled voltage of {match[1]} is not a number: {match[2]}") from None
+    missing = [node for node in (*rail_nodes, *banks.values()) if node not in settled_levels]
+    if missing:
+        raise StartError(f"no settled voltage for {', '.join(sorted(set(missing)))}")
+
+    lines = []
+    for node, level in settled_levels.items():
+        bank = next((prefix for prefix in banks if node.startswith(prefix)), None)
+        if node in rail_nodes:
+            value = "{start_level}"
+        elif bank and abs(level) > HELD_AT_VSS_V:
+            value = f"{{start_level + {level - settled_levels[banks[bank]]:.6g}}}"
+        else:
+            value = f"{level:.6g}"
+        lines.append(f".ic v({node}) = {value}")
+    return lines
+
+
+def rails_deck(header, netlist, code, vdd, ic_lines):
+    lines = [
+        "* cmfb_start: pair C and the ladder nodes started at each rail",
+        *fixture(header, netlist),
+        ".param start_level = 0",
+        *ic_lines,
+        ".control",
+        f"alterparam code={code}",
+    ]
+    for start, level in (("vdd", vdd), ("vss", 0)):
+        lines += ["", f"alterparam start_level={level}", "reset", "tran 10p 1.05u 0 1n uic", *measure(start, "1u")]
+    return "\n".join([*lines, ".endc", ".end"]) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Runs and figures
+# ----------------------------------------------------------------------------
+
+def run_ngspice(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERRORS.search(log):
+        raise StartError(f"ngspice failed; see {folder / name}.log")
+    return {name: float(value) for name, value in FIGURE.findall(done.stdout)}
+
+
+def start_errors(figures, vdd):
+    """Worst common-mode error of pair C for each start, in mV, and the worst
+    distance of a started node from its rail at t = 0, in V."""
+    errors, offset = {}, 0.0
+    for start in STARTS:
+        rail = vdd if start == "vdd" else 0.0
+        levels = [f"{start}_node{index}_at_0" for index in range(len(RAIL_NODES))]
+        if start == "poweron":
+            levels.append(f"{start}_supply_at_0")
+        names = [f"{start}_error_{half}_mv" for half in ("p", "n")]
+        missing = [name for name in levels + names if name not in figures]
+        if missing:
+            raise StartError(f"start {start}: no figure {', '.join(missing)}")
+        for name in levels:
+            distance = abs(figures[name] - rail)
+            if not distance <= START_TOLERANCE_V:
+                raise StartError(f"start {start}: {name} is {figures[name]:.4f} V, not the {rail} V rail")
+            offset = max(offset, distance)
+        errors[start] = max(abs(figures[name]) for name in names)
+    return errors, offset
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    (folder / "settled.ic").unlink(missing_ok=True)
+
+    try:
+        figures = run_ngspice(folder, "settle", settle_deck(header, netlist, folder))
+        if "trim_code" not in figures:
+            raise StartError("the trim search printed no code")
+        code = int(figures["trim_code"])
+        if not (folder / "settled.ic").is_file():
+            raise StartError("wrnodev wrote no settled.ic")
+        ic_lines = rail_ic((folder / "settled.ic").read_text())
+        figures.update(run_ngspice(folder, "rails", rails_deck(header, netlist, code, vdd, ic_lines)))
+        errors, offset = start_errors(figures, vdd)
+    except StartError as error:
+        sys.exit(str(error))
+
+    print(f"trim_code = {code}")
+    print(f"start_offset_mv = {1e3 * offset:.4g}")
+    for start, error in errors.items():
+        print(f"cm_error_{start}_mv = {error:.4g}")
+    print(f"cm_error_mv = {max(errors.values()):.4g}")
+
+
+if __name__ == "__main__":
+    main()
