@@ -36,15 +36,13 @@ xcap_n   cn vss t0 t1 t2 vss  trim_cap  cnom=6.97p cpar=0.17p
 * pair C down faster than the CMFB can pull it up.
 xhold_pu   hold   pdb  vdd    vdd  sg13_hv_pmos w=1u    l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
-* source, 0.8 PU (16 uA), cascoded as the X-node source
-xhold_rps  vdd    hps  vss    rppd              w=0.8u  l=19u
-xhold_ps   hpc    vbp  hps    vdd  sg13_hv_pmos w=12.8u l=1u   as=4.35p ad=4.35p ps=26.3u  pd=26.3u
-xhold_pc   hold   vbpc hpc    vdd  sg13_hv_pmos w=6.4u  l=0.5u as=2.18p ad=2.18p ps=13.5u  pd=13.5u
+* source, 0.8 of an X-source unit (16 uA), degenerated as the X source
+xhold_rps  vdd    hps  vss    rppd              w=0.8u  l=85.5u
+xhold_ps   hold   vbp  hps    vdd  sg13_hv_pmos w=6.4u  l=1u   as=2.18p ad=2.18p ps=13.5u  pd=13.5u
 
-* sink, 1 NU (20 uA), cascoded as the tail
-xhold_nc   hold   vbnc hnc    vss  sg13_hv_nmos w=4u    l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xhold_ns   hnc    vbn  hns    vss  sg13_hv_nmos w=4u    l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xhold_rns  hns    vss  vss    rppd              w=1u    l=19u
+* sink, one tail unit (20 uA), degenerated as the tail
+xhold_ns   hold   vbnc hns    vss  sg13_hv_nmos w=8u    l=1u   as=2.72p ad=2.72p ps=16.7u  pd=16.7u
+xhold_rns  hns    vss  vss    rppd              w=1u    l=47.5u
 
 xhold_sw   a    hold b   vss sg13_hv_nmos  w=4u l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * about 2 kohm on, so 7 pF behind RS settles in some 30 ns
