@@ -15,7 +15,7 @@ CROSSING_BENCHES := gm_cell bias_gen trim_cap sf_buf ctrl gm_loop cmfb_loop port
 CROSSING_CORNERS := ff_hot_3v0 ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs \
                     $(foreach corner,$(CORNERS),$(corner)_cm1v5 $(corner)_cm1v8)
 
-.PHONY: all check test signoff corners crossings layout layout-rules plot clean
+.PHONY: all check test signoff corners crossings noise-split layout layout-rules plot clean
 
 # ----------------------------------------------------------------------------
 # Main job: every bench at tt, then the results table
@@ -47,6 +47,17 @@ corners: $(SETUP)
 crossings: $(SETUP)
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 2 --out build/crossings \
 	    --corner $(shell echo $(CROSSING_CORNERS) | tr ' ' ',')
+
+# Integrated noise of every device at one corner, referred to the input and
+# grouped by block. signoff empties its out folder first, so every corner
+# runs in a folder of its own and the tables of earlier corners are kept.
+CORNER ?= ss_hot
+SPLIT  := build/noise_split
+
+noise-split: $(SETUP)
+	signoff sim $(CROSSINGS) noise_split --corner $(CORNER) --out $(SPLIT)/$(CORNER)
+	$(PYTHON) -m bilateral_ladder.noisesplit $(SPLIT)/$(CORNER)/spec/noise_split/$(CORNER) \
+	    --corner $(CORNER) --out $(SPLIT)/split_$(CORNER).txt
 
 # ----------------------------------------------------------------------------
 # Drawn floating inductor
