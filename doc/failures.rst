@@ -164,3 +164,47 @@ the vbsf line is already filtered in bias_gen and clamped in power-down.
 The follower doubled to 80 um in 5 um fingers lowers its own thermal,
 flicker and gate-resistance noise, so sf_buf's share fell from 107 to
 34 uVrms at tt. Its input capacitance rose from 28 to 49 fF.
+
+17. Noise of gm_cell's current sources
+======================================
+
+With sf_buf's gate resistor gone, gm_cell gave most of the remaining noise.
+Its feedback and copy PMOS (M2, M3) were undegenerated, and its tails,
+X-node sources and sinks had only 0.1 V of rppd, so each output carried 9 to
+12 pA/rtHz against a budget of 4. The X-node sources now drop 0.7 V on rppd,
+the tails and sinks 0.25 V, and M2 and M3 carry 80 uA instead of 140 uA.
+The sinks' cascodes take a fixed bias of their own. The output noise fell to
+7.2 pA/rtHz at tt, and the filter's input-referred noise to 148.8 uVrms at
+tt and 182.1 uVrms at ss_hot (noise bench at each corner, schematic), with
+Gm at 500.9 uS and the local loop's phase margin between 63 and 74 degrees.
+The two cell B instances still give 45% of the noise power at ss_hot
+(``make noise-split``).
+
+18. Inductor Q over the corners
+===============================
+
+The reworked loop lags by about 2.4 degrees at -40 C and 3.5 degrees at 125 C
+at 18 MHz, and the lead across R follows rppd and cmim, which move it the
+other way across the process. With the 315 fF lead, Q at 18 MHz was 57 at
+tt, 60 at ss_hot, 19 at ss_cold, 131 at ff_cold and -27 at ff_hot (port
+bench, schematic). Three leads were tried.
+
+* A fixed lead of 17 by 17 um: -169 at ff_hot and 10 to 25 elsewhere.
+* A fixed lead of 18.5 by 18.5 um: 7.4 to 65 at the five corners and 19 to
+  111 at three crossings, but the ripple at ss_cold rose to 0.98 dB.
+* A lead trimmed with the ladder's code (0.41 pF at code 3): positive at
+  each corner's own code, but -143 and -29 at ff_hot with codes 3 and 0,
+  and a ripple of 0.61 dB at ff_cold and 0.57 dB at tt.
+
+Every lead that keeps Q positive at ff_hot leaves ss_cold below a Q of 10,
+because the spread comes from the loop's own lag over temperature, not from
+the lead. The fixed 14.5 by 14.5 um lead stays, and the sign of Q at ff_hot
+is listed as open.
+
+19. Mismatch samples without an operating point
+===============================================
+
+Two of the ten mismatch samples of the ac bench at tt found no operating
+point with the reworked gm_cell: the transient operating point in 10 ns
+steps stopped with "timestep too small". In 2 ns steps both converged, and
+every bench now uses them.
