@@ -10,6 +10,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 SETUP   := build/.setup
 
 CROSSINGS        := crossings/ladder.crossings.toml
+JOBS             ?= 2
 CROSSING_BENCHES := gm_cell bias_gen trim_cap sf_buf ctrl gm_loop cmfb_loop port \
                     ac hd3 noise cmfb_start
 CROSSING_CORNERS := ff_hot_3v0 ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs \
@@ -45,7 +46,7 @@ corners: $(SETUP)
 # Takes hours: each block's shortest bench and the filter's ac, hd3, noise and
 # start-up benches at every crossing of the ranges.
 crossings: $(SETUP)
-	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 2 --out build/crossings \
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j $(JOBS) --out build/crossings \
 	    --corner $(shell echo $(CROSSING_CORNERS) | tr ' ' ',')
 
 # Integrated noise of every device at one corner, referred to the input and
