@@ -39,14 +39,26 @@ corners: $(SETUP)
 # ----------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT  := build/layout
+LVS     := build/lvs
+LVS_VIEWS := $(addprefix $(LVS)/,fl_ind.spice gm_cell.spice cmfb_amp.spice trim_cap.spice)
 
 # Magic reuses a .mag that it finds, so every build starts from an empty folder.
-layout: $(SETUP)
+layout: $(SETUP) $(LVS_VIEWS)
 	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/fl_ind.tcl > magic.log 2>&1
 	@! grep -i "error parsing" $(LAYOUT)/magic.log
 	@test -s $(LAYOUT)/fl_ind.gds || { echo "Magic wrote no fl_ind.gds"; exit 1; }
 	$(PYTHON) layout/finish_gds.py $(LAYOUT)/fl_ind.gds
+
+# LVS views: the schematics without their estimated wire loads (elements
+# named cw...), which LVS refuses as ideal. A continuation line goes with its
+# element; comments and every other line are kept as they are.
+$(LVS)/%.spice: circuits/%.spice
+	@mkdir -p $(LVS)
+	awk '/^[ \t]*[cC][wW]/ {drop = 1; next} \
+	     /^[ \t]*\+/ {if (drop) next; print; next} \
+	     /^[ \t]*\*/ || /^[ \t]*$$/ {print; next} \
+	     {drop = 0; print}' $< > $@
 
 layout-rules: $(SETUP)
 	$(PYTHON) -m bilateral_ladder.layout_rules $(LAYOUT)/fl_ind.gds

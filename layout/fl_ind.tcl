@@ -8,7 +8,7 @@
 # ----------------------------------------------------------------------------
 # Sizes: pair C (trim_cap at cnom 6.97p, cpar 0.17p, grounded)
 # ----------------------------------------------------------------------------
-set cap(fixed)       58.87   ;# sidefixed
+set cap(fixed)       41.61   ;# sidefixed, two plates a bank
 set cap(unit)        18.40   ;# sideunit
 set cap(switch_w)    14.305  ;# wswitch
 set cap(switch_l)    0.45
@@ -128,6 +128,13 @@ proc via {cut x y} {
     rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# TopVia2 with its TopMetal1 and TopMetal2 pads
+proc topvia {x y} {
+    rect m6 [expr {$x - 1.1}] [expr {$y - 1.1}] [expr {$x + 1.1}] [expr {$y + 1.1}]
+    rect m7 [expr {$x - 1.1}] [expr {$y - 1.1}] [expr {$x + 1.1}] [expr {$y + 1.1}]
+    rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+}
+
 proc label_on {layer net x y} {
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] \
         [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
@@ -242,17 +249,8 @@ proc row_span {elements} {
     return $span
 }
 
-# Draw one row from x0 with its lowest edge at ybase; returns its top edge.
-# tapnet is the row's tie (vss: p+ substrate tap, vdd: n+ tap in an NWell).
-proc row {x0 ybase side elements tapnet {pitch 0}} {
-    global part rule
-    incr part(rows)
-    set index $part(rows)
-    set gate_channel "$index,gate"
-    set far_channel  "$index,far"
-    set part(stubs,$gate_channel) {}
-    set part(stubs,$far_channel)  {}
-
+# Channel nets and device height of a row
+proc row_nets {elements tapnet} {
     # nets of each channel, gate side first
     set gate_nets [list $tapnet]
     set far_nets {}
@@ -272,8 +270,29 @@ proc row {x0 ybase side elements tapnet {pitch 0}} {
         if {$size > $height} {set height $size}
     }
 
-    set far_nets [spread $far_nets]
-    set gate_nets [spread $gate_nets]
+    return [list [spread $far_nets] [spread $gate_nets] $height]
+}
+
+# Height of a row from its lowest edge to its top edge
+proc row_height {elements tapnet} {
+    global rule
+    lassign [row_nets $elements $tapnet] far_nets gate_nets height
+    set u_gate [expr {[llength $far_nets] * $rule(pitch) + 1.2 + $height + 1.0 + $rule(tap) + 0.9}]
+    return [expr {$u_gate + [llength $gate_nets] * $rule(pitch) + 0.2}]
+}
+
+# Draw one row from x0 with its lowest edge at ybase; returns its top edge.
+# tapnet is the row's tie (vss: p+ substrate tap, vdd: n+ tap in an NWell).
+proc row {x0 ybase side elements tapnet {pitch 0}} {
+    global part rule
+    incr part(rows)
+    set index $part(rows)
+    set gate_channel "$index,gate"
+    set far_channel  "$index,far"
+    set part(stubs,$gate_channel) {}
+    set part(stubs,$far_channel)  {}
+
+    lassign [row_nets $elements $tapnet] far_nets gate_nets height
 
     # u runs from the far channel (u = 0) towards the gate side
     set n_far  [llength $far_nets]
@@ -397,39 +416,50 @@ proc row {x0 ybase side elements tapnet {pitch 0}} {
 proc part_end {ports exit} {
     global part rule partinfo
     set nets $part(nets)
-    set slots {}
+    set right [expr {[info exists part(right)] ? $part(right) : {}}]
+    foreach side {left right} {set slots($side) {}}
     foreach net $nets {
+        set side [expr {$net in $right ? "right" : "left"}]
         if {$net in $part(quiet)} {
-            lappend slots "" "" $net "" ""
+            lappend slots($side) "" "" $net "" ""
         } else {
-            lappend slots $net
+            lappend slots($side) $net
         }
     }
-    set x_col0 [expr {$part(xmin) - 1.0 - [llength $slots] * $rule(pitch)}]
-    set k 0
-    foreach net $slots {
-        if {$net ne ""} {
-            set part(column,$net) [expr {$x_col0 + $k * $rule(pitch)}]
-            set span($net) {}
+    set x_col0 [expr {$part(xmin) - 1.0 - [llength $slots(left)] * $rule(pitch)}]
+    set x_col1 [expr {$part(xmax) + 1.0}]
+    foreach side {left right} {
+        set k 0
+        foreach net $slots($side) {
+            if {$net ne ""} {
+                set x [expr {$side eq "left" ? $x_col0 : $x_col1}]
+                set part(column,$net) [expr {$x + $k * $rule(pitch)}]
+                set span($net) {}
+            }
+            incr k
         }
-        incr k
     }
 
     # stubs and tracks of every channel
     foreach key [array names part stubs,*] {
         set channel [string range $key 6 end]
-        array unset reach
+        array unset low
+        array unset high
         foreach record $part($key) {
             lassign $record net x y
             set track $part(track,$channel,$net)
             vwire m2 $x $y $track
             via via2 $x $track
-            if {![info exists reach($net)] || $x > $reach($net)} {set reach($net) $x}
+            if {![info exists high($net)] || $x > $high($net)} {set high($net) $x}
+            if {![info exists low($net)] || $x < $low($net)} {set low($net) $x}
         }
-        foreach net [array names reach] {
+        foreach net [array names high] {
             set track $part(track,$channel,$net)
-            hwire m3 $track $part(column,$net) [expr {$reach($net) + 0.15}]
-            via via2 $part(column,$net) $track
+            set column $part(column,$net)
+            set x1 [expr {min($column, $low($net) - 0.15)}]
+            set x2 [expr {max($column, $high($net) + 0.15)}]
+            hwire m3 $track $x1 $x2
+            via via2 $column $track
             lappend span($net) $track
         }
     }
@@ -467,6 +497,9 @@ proc part_end {ports exit} {
         vwire m2 $part(column,$net) $y1 $y2
     }
     set part(xmin) [expr {$x_col0 - 0.5}]
+    if {[llength $slots(right)]} {
+        set part(xmax) [expr {$x_col1 + [llength $slots(right)] * $rule(pitch) + 0.5}]
+    }
     set part(ymin) $y_bottom
     set part(ymax) $y_top
     set partinfo($part(name),box) [list $part(xmin) $part(ymin) $part(xmax) $part(ymax)]
@@ -565,106 +598,142 @@ proc draw_cmfb {} {
 }
 
 # ----------------------------------------------------------------------------
-# Pair C: both trim_caps in one cmim array, switches above
+# Pair C: one cmim array, fixed plates as a cross-coupled quad
 # ----------------------------------------------------------------------------
-# Units alternate p and n along the row, so that a gradient moves both nodes
-# alike. The p fixed cap sits under the left half, the n one under the right.
-# Bottom plates reach their switches through stacks outside the MIM, because
-# Via4 must stay 0.81 um from a MIM edge.
+# The four fixed plates form a quad, cp at top left and bottom right, with a
+# column of units on each side of it and an outer column of the other node,
+# so that a gradient moves both nodes alike. cp runs on TopMetal1 and cn on
+# TopMetal2, which lets the two cross at the centre of the quad. Bottom plates
+# leave through Via4 outside the MIM, because Via4 must stay 0.81 um from a
+# MIM edge, and drop on Metal4 to the switch row under the array.
 proc draw_pair_c {} {
     global cap part partinfo
     part_begin pair_c
-    set order {p2a n2a p1a n1a p2b n2b p0a n0a p2c n2c p1b n1b p2d n2d}
-    set pitch 21.0
+    set hu [expr {$cap(unit) / 2.0}]
+    set hf [expr {$cap(fixed) / 2.0}]
+    set gap_quad  4.5
+    set gap_side  2.5
+    set gap_route 4.6
+    set half_quad [expr {$cap(fixed) + $gap_quad / 2.0}]
+    set pitch_y [expr {(2.0 * $half_quad - $cap(unit)) / 3.0}]
+    set xf [expr {$hf + $gap_quad / 2.0}]
+    set x_inner [expr {$half_quad + $gap_side + $hu}]
+    set x_outer [expr {$x_inner + $cap(unit) + $gap_route}]
 
+    # fixed quad, bottom plates merged on Metal5
+    foreach {name sx sy} {pfixa -1 1 nfixa 1 1 nfixb -1 -1 pfixb 1 -1} {
+        place cap_cmim c_$name [expr {$sx * $xf}] [expr {$sy * $xf}] \
+            w $cap(fixed) l $cap(fixed) lmax 80 wmax 80
+    }
+    set edge [expr {$half_quad + 0.6}]
+    set inner [expr {$gap_quad / 2.0 - 0.5}]
+    rect m5 [expr {-$inner}] [expr {-$edge}] $inner $edge
+    rect m5 [expr {-$edge}] [expr {-$inner}] $edge $inner
+
+    # unit columns, rows counted from the bottom; the right columns leave
+    # their bottom slot empty
+    set slots {
+        n -1 {0a 2b 1a 2a}
+        p -1 {0a 2b 1a 2a}
+        p  1 {-  2d 1b 2c}
+        n  1 {-  2d 1b 2c}
+    }
+    set y_low [expr {-$half_quad + $hu}]
+    set switches {}
+    foreach {node side bits} $slots {
+        set x [expr {$side * ($node eq "p" ? $x_inner : $x_outer)}]
+        set r 0
+        set ys {}
+        foreach bit $bits {
+            set y [expr {$y_low + $r * $pitch_y}]
+            if {$bit ne "-"} {
+                set unit "$node$bit"
+                place cap_cmim c_$unit $x $y w $cap(unit) l $cap(unit)
+                # Metal5 tab and via outside the MIM, Metal4 down the gap
+                set x_via [expr {$x + $side * ($hu + 0.95 + $r * 0.65)}]
+                rect m5 [expr {$x + $side * $hu}] [expr {$y - 0.26}] \
+                    [expr {$x_via + $side * 0.15}] [expr {$y + 0.26}]
+                via via4 $x_via $y
+                if {$node eq "n"} {topvia $x $y}
+                lappend switches [list $unit $x_via $y]
+                lappend ys $y
+            }
+            incr r
+        }
+        set y1 [lindex [lsort -real $ys] 0]
+        set y2 [lindex [lsort -real $ys] end]
+        set x_column($node,$side) $x
+        set y_column($node,$side) [list $y1 $y2]
+    }
+
+    # cp on TopMetal1: columns, tabs into the quad, bus over the top
+    set y_cp [expr {$half_quad + 3.0 + 3.8}]
+    set y_cn [expr {$half_quad + 3.0}]
+    foreach side {-1 1} {
+        lassign $y_column(p,$side) y1
+        vwire m6 $x_column(p,$side) $y1 [expr {$y_cp + 1.0}] 2.0
+        set y_tab [expr {$side < 0 ? $xf : -$xf}]
+        hwire m6 $y_tab $x_column(p,$side) [expr {$side * $xf}] \
+            [expr {$pitch_y - $cap(unit) + 0.8}]
+    }
+    hwire m6 $y_cp [expr {-$x_inner - 1.0}] [expr {$x_inner + 1.0}] 2.0
+
+    # cn on TopMetal2: columns, a jumper across the quad's centre, bus
+    foreach side {-1 1} {
+        set x $x_column(n,$side)
+        lassign $y_column(n,$side) y1 y2
+        vwire m7 $x $y1 [expr {$y_cn + 1.0}] 2.0
+    }
+    set c [expr {$gap_quad / 2.0 + 1.35}]
+    topvia $c $c
+    topvia [expr {-$c}] [expr {-$c}]
+    rect m7 [expr {-$c - 1.0}] [expr {-$c - 1.0}] [expr {$c + 1.0}] [expr {$c + 1.0}]
+    topvia $xf [expr {$half_quad - 2.0}]
+    vwire m7 $xf [expr {$half_quad - 2.0}] [expr {$y_cn + 1.0}] 2.0
+    hwire m7 $y_cn [expr {-$x_outer - 1.0}] [expr {$x_outer + 1.0}] 2.0
+
+    # switch row under the array, one Metal3 track per unit
+    set y_array [expr {-$half_quad - 0.6}]
+    set count [llength $switches]
+    set y_tracks [expr {$y_array - 3.0}]
+    set y_row [expr {$y_tracks - ($count - 1) * 0.8 - 1.0}]
+    set pitch 12.0
+    set x_row [expr {-($count - 1) * $pitch / 2.0}]
     set elements {}
-    foreach unit $order {
-        set gate "t[string index $unit 1]"
+    set switches [lsort -real -index 1 $switches]
+    foreach record $switches {
+        set gate "t[string index [lindex $record 0] 1]"
         lappend elements [list n $cap(switch_w) $cap(switch_l) - $gate vss]
     }
-    row 0 0 1 $elements vss $pitch
-
-    # unit caps under their switches
-    set half_unit [expr {$cap(unit) / 2.0}]
-    set y_stack -1.0
-    set yu [expr {$y_stack - 11.0}]
+    set y_bottom [expr {$y_row - [row_height $elements vss]}]
+    row $x_row $y_bottom -1 $elements vss $pitch
     set k 0
-    foreach unit $order {
-        set name "pair_c_e1_$k"
-        lassign $part(pin,$name,d) xd yd
-        set xc $part(pin,$name,xc)
-        place cap_cmim c_$unit $xc $yu w $cap(unit) l $cap(unit)
-        vwire m2 $xd $yd $y_stack
-        via via2 $xd $y_stack
-        via via3 $xd $y_stack
-        via via4 $xd $y_stack
-        vwire m5 $xd [expr {$y_stack + 0.4}] [expr {$yu + $half_unit}] 0.6
-        set x_unit($unit) $xc
+    foreach record $switches {
+        lassign $record unit x_via y_via
+        lassign $part(pin,pair_c_e1_$k,d) xd yd
+        set y_track [expr {$y_tracks - $k * 0.8}]
+        vwire m4 $x_via $y_via $y_track
+        via via3 $x_via $y_track
+        hwire m3 $y_track $x_via $xd
+        via via2 $xd $y_track
+        vwire m2 $xd $yd $y_track
         incr k
     }
 
-    # top plates: n bus above the units, p bus below
-    set plate [expr {$half_unit - 0.2}]
-    set yn [expr {$yu + $half_unit + 6.2}]
-    set yp [expr {$yu - $half_unit - 6.2}]
-    set xn_first 1e9
-    set xn_last -1e9
-    set xp_last -1e9
-    foreach unit $order {
-        set x $x_unit($unit)
-        if {[string index $unit 0] eq "n"} {
-            vwire m6 $x [expr {$yu + $plate}] $yn 1.8
-            if {$x < $xn_first} {set xn_first $x}
-            if {$x > $xn_last} {set xn_last $x}
-        } else {
-            vwire m6 $x [expr {$yu - $plate}] $yp 1.8
-            if {$x > $xp_last} {set xp_last $x}
-        }
-    }
-    set x_left [expr {$x_unit([lindex $order 0]) - $half_unit}]
-    set x_right [expr {$xn_last + $half_unit + 2.5}]
-    hwire m6 $yn [expr {$xn_first - 1.5}] [expr {$x_right + 1.0}] 2.0
-    hwire m6 $yp [expr {$x_left}] [expr {$xp_last + 1.5}] 2.0
+    # quad bottom plates to vss
+    set y_stack [expr {$y_array - 1.4}]
+    vwire m5 0 $y_array $y_stack 1.0
+    via via4 0 $y_stack
+    via via3 0 $y_stack
+    link vss 0 $y_stack
 
-    # fixed caps, p left and n right, bottom plates to the vss rail
-    set half_fixed [expr {$cap(fixed) / 2.0}]
-    set yf [expr {$yp - 1.0 - 1.8 - $half_fixed}]
-    set xpf [expr {$x_left + $half_fixed + 0.6}]
-    set xnf [expr {$x_right - 3.0 - $half_fixed}]
-    place cap_cmim c_pfix $xpf $yf w $cap(fixed) l $cap(fixed) lmax 80 wmax 80
-    place cap_cmim c_nfix $xnf $yf w $cap(fixed) l $cap(fixed) lmax 80 wmax 80
-    vwire m6 $xpf [expr {$yf + $half_fixed - 0.2}] $yp 3.0
-    vwire m6 $x_right $yn $yf 2.0
-    hwire m6 $yf $xnf [expr {$x_right + 1.0}] 3.0
-    set y_rail [expr {$yf - $half_fixed - 0.6 - 2.0}]
-    foreach x [list $xpf $xnf] {
-        vwire m5 $x [expr {$yf - $half_fixed}] $y_rail 4.0
-    }
-    hwire m5 $y_rail [expr {$x_left - 1.0}] [expr {$x_right + 1.0}] 2.0
-    part_extent $x_left [expr {$y_rail - 1.0}] [expr {$x_right + 1.0}] 0
-
-    label_on m6 cp $xpf $yp
-    label_on m6 cn $x_right $yn
-    column_reach vss $y_rail
+    set x_edge [expr {$x_outer + $hu + 3.5}]
+    part_extent [expr {-$x_edge}] $y_bottom $x_edge [expr {$y_cp + 1.0}]
+    label_on m6 cp 0 $y_cp
+    label_on m7 cn [expr {$x_outer - 4.0}] $y_cn
     part_end {t0 t1 t2 vss} top
-
-    # vss rail down to its column
-    set x_vss $part(column,vss)
-    hwire m5 $y_rail $x_vss [expr {$x_left - 1.0}] 2.0
-    via via4 $x_vss $y_rail
-    via via3 $x_vss $y_rail
-    via via2 $x_vss $y_rail
-
-    # cp leaves upwards on TopMetal1 at the left end, cn over the switches
-    # from the middle of its bus
-    set y_top $part(ymax)
-    set x_cp [expr {$x_left - 3.0}]
-    hwire m6 $yp [expr {$x_cp - 1.0}] $x_left 2.0
-    vwire m6 $x_cp $yp $y_top 2.0
-    set x_cn [expr {($x_unit(p0a) + $x_unit(n0a)) / 2.0}]
-    vwire m6 $x_cn $yn $y_top 2.0
-    set partinfo(pair_c,exit,cp) [list $x_cp $y_top]
-    set partinfo(pair_c,exit,cn) [list $x_cn $y_top]
+    set partinfo(pair_c,bus,cp) [list $y_cp [expr {-$x_inner - 1.0}] [expr {$x_inner + 1.0}]]
+    set partinfo(pair_c,bus,cn) [list $y_cn [expr {-$x_outer - 1.0}] [expr {$x_outer + 1.0}]]
     save pair_c
 }
 
@@ -725,6 +794,7 @@ proc draw_gm {} {
     global gm part
     part_begin gm_cell
     set part(quiet) {inp inn outp outn}
+    set part(right) {outp outn}
 
     # degeneration, lead zero and cascode-gate divider
     add_row rdeg [list \
@@ -839,23 +909,17 @@ proc exit_of {name net} {
 }
 
 proc draw_top {} {
-    global partinfo rule
+    global partinfo rule offset
     load fl_ind
 
-    # pair C under the channel, its top at y = 0
-    lassign $partinfo(pair_c,box) x1 y1 x2 y2
-    place_part pair_c xcap [expr {-$x1}] [expr {-$y2}]
-
-    # channel slots
+    # channel slots above y = 0
     set signals {a b vcmfb_a vcmb vcm vbn vbnc vbp vbpc pd pdb t0 t1 t2}
     set k 0
     foreach net $signals {
         set slot($net) [expr {1.0 + $k * $rule(pitch)}]
         incr k
     }
-    set slot(cn) [expr {1.0 + ($k + 1) * $rule(pitch)}]
-    set slot(cp) [expr {$slot(cn) + 12 * $rule(pitch)}]
-    set slot(vss) [expr {$slot(cp) + 4.0}]
+    set slot(vss) [expr {$slot(t2) + 3.0}]
     set slot(vdd) [expr {$slot(vss) + 4.5}]
     set y_parts [expr {$slot(vdd) + 3.0}]
 
@@ -867,50 +931,76 @@ proc draw_top {} {
         set x_next [expr {$x_next + $x2 - $x1 + 4.0}]
     }
 
+    # pair C under the channel, centred between cell A's outputs and cell
+    # B's inputs
+    set x_out [lindex [exit_of xa outn] 0]
+    set x_in  [lindex [exit_of xb inn] 0]
+    set x_mid [expr {($x_out + $x_in) / 2.0}]
+    lassign $partinfo(pair_c,box) x1 y1 x2 y2
+    place_part pair_c xcap $x_mid [expr {-$y2}]
+
     set ports {
         xa    {inp a inn b outp cp outn cn vcmfb vcmfb_a vbn vbn vbnc vbnc vbp vbp
                vbpc vbpc pd pd vdd vdd vss vss}
         xcmfb {vp cp vn cn vcm vcm vcmfb vcmfb_a vbn vbn pd pd vdd vdd vss vss}
         xb    {inp cp inn cn outp b outn a vcmfb vcmb vbn vbn vbnc vbnc vbp vbp
                vbpc vbpc pd pd vdd vdd vss vss}
-        xcap  {t0 t0 t1 t1 t2 t2 vss vss cp cp cn cn}
+        xcap  {t0 t0 t1 t1 t2 t2 vss vss}
         xhold {a a b b cp cp cn cn pdb pdb vbn vbn vdd vdd vss vss}
     }
 
-    # drops from every exit to its slot
+    # pair C's buses in this cell's frame
+    foreach net {cp cn} {
+        lassign $partinfo(pair_c,bus,$net) y bx1 bx2
+        set bus($net) [expr {$y - $y2}]
+        set reach($net) [list [expr {$bx1 + $x_mid}] [expr {$bx2 + $x_mid}]]
+    }
+
+    # drops from every exit to its slot; pair C's nets go on down to their
+    # bus and rise to TopMetal1 (cp) or TopMetal2 (cn)
     foreach {name map} $ports {
         foreach {local net} $map {
             lassign [exit_of $name $local] x y
-            if {$name eq "xcap" && ($net eq "cp" || $net eq "cn")} {
-                vwire m6 $x $y $slot($net) 2.0
+            if {$net in {cp cn}} {
+                set yb $bus($net)
+                vwire m2 $x $y $yb
+                via via2 $x $yb
+                via via3 $x $yb
+                via via4 $x $yb
+                rect m5 [expr {$x - 0.5}] [expr {$yb - 0.5}] [expr {$x + 0.5}] [expr {$yb + 0.5}]
+                rect via5 [expr {$x - 0.31}] [expr {$yb - 0.31}] \
+                    [expr {$x + 0.31}] [expr {$yb + 0.31}]
+                rect m6 [expr {$x - 1.0}] [expr {$yb - 1.0}] [expr {$x + 1.0}] [expr {$yb + 1.0}]
+                if {$net eq "cn"} {topvia $x $yb}
             } else {
                 vwire m2 $x $y $slot($net)
                 via via2 $x $slot($net)
-                if {$net in {vdd vss cp cn}} {via via3 $x $slot($net)}
-                if {$net in {cp cn}} {
-                    via via4 $x $slot($net)
-                    rect m5 [expr {$x - 0.5}] [expr {$slot($net) - 0.5}] \
-                        [expr {$x + 0.5}] [expr {$slot($net) + 0.5}]
-                    rect via5 [expr {$x - 0.31}] [expr {$slot($net) - 0.31}] \
-                        [expr {$x + 0.31}] [expr {$slot($net) + 0.31}]
-                }
+                if {$net in {vdd vss}} {via via3 $x $slot($net)}
             }
             lappend reach($net) $x
         }
     }
 
-    # tracks, pair C on TopMetal1, power on Metal4 and Metal5
+    # tracks, pair C's buses, power on Metal4 and Metal5
     set x_min 1e9
     set x_max -1e9
     foreach net [array names reach] {
         set xs [lsort -real $reach($net)]
         set x1 [expr {[lindex $xs 0] - 1.0}]
         set x2 [expr {[lindex $xs end] + 1.0}]
+        if {$net eq "cp"} {
+            hwire m6 $bus(cp) $x1 $x2 2.0
+            label_on m6 cp [expr {$x1 + 1.0}] $bus(cp)
+            continue
+        }
+        if {$net eq "cn"} {
+            hwire m7 $bus(cn) $x1 $x2 2.0
+            label_on m7 cn [expr {$x1 + 1.0}] $bus(cn)
+            continue
+        }
         if {$x1 < $x_min} {set x_min $x1}
         if {$x2 > $x_max} {set x_max $x2}
-        if {$net in {cp cn}} {
-            hwire m6 $slot($net) $x1 $x2 1.64
-        } elseif {$net ni {vdd vss}} {
+        if {$net ni {vdd vss}} {
             hwire m3 $slot($net) [expr {$x1 + 0.6}] [expr {$x2 - 0.6}]
             label_on m3 $net [expr {$x1 + 0.8}] $slot($net)
         }
