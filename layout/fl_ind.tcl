@@ -324,8 +324,11 @@ proc row {x0 ybase side elements tapnet {pitch 0}} {
         incr k
     }
 
-    # elements
+    # elements, packed, at a pitch, or centred on a list of places
     set x $x0
+    if {[llength $pitch] > 1} {
+        set x [expr {[lindex $pitch 0] - [lindex [element_size [lindex $elements 0]] 0] / 2.0}]
+    }
     set n 0
     foreach element $elements {
         lassign $element kind w l a b c
@@ -371,13 +374,22 @@ proc row {x0 ybase side elements tapnet {pitch 0}} {
             set part(pin,$name,g) [list $xc $y_pad]
             set part(pin,$name,xc) $xc
         }
-        if {$pitch > 0} {
+        if {[llength $pitch] > 1} {
+            if {$n < [llength $pitch]} {
+                set next [lindex [element_size [lindex $elements $n]] 0]
+                set x [expr {[lindex $pitch $n] - $next / 2.0}]
+            }
+        } elseif {$pitch > 0} {
             set x [expr {$x + $pitch}]
         } else {
             set x [expr {$x + $width + $rule(gap)}]
         }
     }
-    if {$pitch > 0} {set x [expr {$x - $pitch + $width + $rule(gap)}]}
+    if {[llength $pitch] > 1} {
+        set x [expr {[lindex $pitch end] + $width / 2.0 + $rule(gap)}]
+    } elseif {$pitch > 0} {
+        set x [expr {$x - $pitch + $width + $rule(gap)}]
+    }
     set x_end [expr {$x - $rule(gap)}]
 
     # tie strip on the gate side, its stub at the row's left end
@@ -639,7 +651,7 @@ proc draw_pair_c {} {
         n  1 {-  2d 1b 2c}
     }
     set y_low [expr {-$half_quad + $hu}]
-    set switches {}
+    array set switches {low {} high {}}
     foreach {node side bits} $slots {
         set x [expr {$side * ($node eq "p" ? $x_inner : $x_outer)}]
         set r 0
@@ -650,12 +662,12 @@ proc draw_pair_c {} {
                 set unit "$node$bit"
                 place cap_cmim c_$unit $x $y w $cap(unit) l $cap(unit)
                 # Metal5 tab and via outside the MIM, Metal4 down the gap
-                set x_via [expr {$x + $side * ($hu + 0.95 + $r * 0.65)}]
+                set x_via [expr {$x + $side * ($hu + 0.95 + ($r % 2) * 1.3)}]
                 rect m5 [expr {$x + $side * $hu}] [expr {$y - 0.26}] \
                     [expr {$x_via + $side * 0.15}] [expr {$y + 0.26}]
                 via via4 $x_via $y
                 if {$node eq "n"} {topvia $x $y}
-                lappend switches [list $unit $x_via $y]
+                lappend switches([expr {$r < 2 ? "low" : "high"}]) [list $unit $x_via $y]
                 lappend ys $y
             }
             incr r
@@ -666,9 +678,51 @@ proc draw_pair_c {} {
         set y_column($node,$side) [list $y1 $y2]
     }
 
+    # switch rows, the lower units' under the array and the upper units'
+    # over it, one Metal3 track per unit
+    set y_array [expr {$half_quad + 0.6}]
+    set row_top 0
+    foreach group {low high} side {-1 1} {
+        set records [lsort -real -index 1 $switches($group)]
+        set count [llength $records]
+        set elements {}
+        foreach record $records {
+            set gate "t[string index [lindex $record 0] 1]"
+            lappend elements [list n $cap(switch_w) $cap(switch_l) - $gate vss]
+        }
+        set y_tracks [expr {$side * ($y_array + 3.0)}]
+        set y_near [expr {$y_tracks + $side * (($count - 1) * 0.8 + 1.0)}]
+        set height [row_height $elements vss]
+        set ybase [expr {$side > 0 ? $y_near : $y_near - $height}]
+        # each switch under its own Metal4 line
+        set places {}
+        foreach record $records {
+            set x [expr {[lindex $record 1] + 0.4}]
+            if {[llength $places] && $x < [lindex $places end] + 2.2} {
+                set x [expr {[lindex $places end] + 2.2}]
+            }
+            lappend places $x
+        }
+        set top [row [expr {[lindex $places 0] - 1.0}] $ybase $side $elements vss $places]
+        if {$side > 0} {set row_top $top} else {set y_bottom $ybase}
+        set index $part(rows)
+        set k 0
+        foreach record $records {
+            lassign $record unit x_via y_via
+            lassign $part(pin,pair_c_e${index}_$k,d) xd yd
+            set y_track [expr {$y_tracks + $side * $k * 0.8}]
+            vwire m4 $x_via $y_via $y_track
+            via via3 $x_via $y_track
+            hwire m3 $y_track $x_via $xd
+            via via2 $xd $y_track
+            vwire m2 $xd $yd $y_track
+            incr k
+        }
+    }
+
     # cp on TopMetal1: columns, tabs into the quad, bus over the top
-    set y_cp [expr {$half_quad + 3.0 + 3.8}]
-    set y_cn [expr {$half_quad + 3.0}]
+    set y_cn [expr {$row_top + 3.0}]
+    set y_cp [expr {$y_cn + 3.8}]
     foreach side {-1 1} {
         lassign $y_column(p,$side) y1
         vwire m6 $x_column(p,$side) $y1 [expr {$y_cp + 1.0}] 2.0
@@ -692,37 +746,9 @@ proc draw_pair_c {} {
     vwire m7 $xf [expr {$half_quad - 2.0}] [expr {$y_cn + 1.0}] 2.0
     hwire m7 $y_cn [expr {-$x_outer - 1.0}] [expr {$x_outer + 1.0}] 2.0
 
-    # switch row under the array, one Metal3 track per unit
-    set y_array [expr {-$half_quad - 0.6}]
-    set count [llength $switches]
-    set y_tracks [expr {$y_array - 3.0}]
-    set y_row [expr {$y_tracks - ($count - 1) * 0.8 - 1.0}]
-    set pitch 12.0
-    set x_row [expr {-($count - 1) * $pitch / 2.0}]
-    set elements {}
-    set switches [lsort -real -index 1 $switches]
-    foreach record $switches {
-        set gate "t[string index [lindex $record 0] 1]"
-        lappend elements [list n $cap(switch_w) $cap(switch_l) - $gate vss]
-    }
-    set y_bottom [expr {$y_row - [row_height $elements vss]}]
-    row $x_row $y_bottom -1 $elements vss $pitch
-    set k 0
-    foreach record $switches {
-        lassign $record unit x_via y_via
-        lassign $part(pin,pair_c_e1_$k,d) xd yd
-        set y_track [expr {$y_tracks - $k * 0.8}]
-        vwire m4 $x_via $y_via $y_track
-        via via3 $x_via $y_track
-        hwire m3 $y_track $x_via $xd
-        via via2 $xd $y_track
-        vwire m2 $xd $yd $y_track
-        incr k
-    }
-
     # quad bottom plates to vss
-    set y_stack [expr {$y_array - 1.4}]
-    vwire m5 0 $y_array $y_stack 1.0
+    set y_stack [expr {-$y_array - 1.4}]
+    vwire m5 0 [expr {-$y_array}] $y_stack 1.0
     via via4 0 $y_stack
     via via3 0 $y_stack
     link vss 0 $y_stack
@@ -790,9 +816,9 @@ proc quad_row {kind size a b c d rail} {
     return $elements
 }
 
-proc draw_gm {} {
+proc draw_gm {{name gm_cell}} {
     global gm part
-    part_begin gm_cell
+    part_begin $name
     set part(quiet) {inp inn outp outn}
     set part(right) {outp outn}
 
