@@ -4,11 +4,18 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/ladder.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac func hd3 noise wake idd pd gm_loop cmfb_loop cmfb_start port
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 SETUP   := build/.setup
 
-.PHONY: all check test signoff corners layout layout-rules plot clean
+CROSSINGS        := crossings/ladder.crossings.toml
+CROSSING_BENCHES := gm_cell bias_gen trim_cap sf_buf ctrl gm_loop cmfb_loop port \
+                    ac hd3 noise cmfb_start
+CROSSING_CORNERS := ff_hot_3v0 ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs \
+                    $(foreach corner,$(CORNERS),$(corner)_cm1v5 $(corner)_cm1v8)
+
+.PHONY: all check test signoff corners crossings layout layout-rules plot clean
 
 # ----------------------------------------------------------------------------
 # Main job: every bench at tt, then the results table
@@ -20,19 +27,26 @@ all: $(SETUP)
 # ----------------------------------------------------------------------------
 # Tests and sign-off, as CI runs them
 # ----------------------------------------------------------------------------
-check: test signoff
+check: test layout layout-rules signoff
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, even after one has failed, and any failure fails.
 signoff: $(SETUP)
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Longer sweeps, outside CI
 # ----------------------------------------------------------------------------
 corners: $(SETUP)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(shell echo $(CORNERS) | tr ' ' ',')
+
+# Takes hours: each block's shortest bench and the filter's ac, hd3, noise and
+# start-up benches at every crossing of the ranges.
+crossings: $(SETUP)
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 2 --out build/crossings \
+	    --corner $(shell echo $(CROSSING_CORNERS) | tr ' ' ',')
 
 # ----------------------------------------------------------------------------
 # Drawn floating inductor
