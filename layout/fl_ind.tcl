@@ -38,46 +38,47 @@ set cmfb(clamp_w)    4       ;# xkfb
 set cmfb(clamp_l)    0.5
 
 # ----------------------------------------------------------------------------
-# Sizes: power-down holds
+# Sizes: power-down holds (MOS: W L, rppd: W L)
 # ----------------------------------------------------------------------------
-set hold(pu_w)       1
-set hold(pu_l)       0.5
-set hold(det_w)      1
-set hold(det_l)      1
-set hold(sw_w)       4
-set hold(sw_l)       0.5
-set hold(c_w)        2       ;# xhold_cp, xhold_cn
-set hold(c_l)        0.5
+set hold(pu)   {1    0.5}    ;# xhold_pu
+set hold(ps)   {6.4  1}      ;# xhold_ps
+set hold(ns)   {8    1}      ;# xhold_ns
+set hold(sw)   {4    0.5}    ;# xhold_sw
+set hold(c)    {2    0.5}    ;# xhold_cp, xhold_cn
+set hold(rps)  {0.8  85.5}   ;# xhold_rps
+set hold(rns)  {1    47.5}   ;# xhold_rns
 
 # ----------------------------------------------------------------------------
 # Sizes: gm_cell, as in its schematic (MOS: W L fingers, rppd: W L)
 # ----------------------------------------------------------------------------
-set gm(x)      {112  1     8}    ;# xmx
-set gm(xc)     {56   0.5   4}    ;# xmxc
-set gm(m1)     {20   0.45  2}    ;# xm1
+set gm(m1)     {40   0.45  4}    ;# xm1
+set gm(x)      {32   1     2}    ;# xmx
 set gm(m2)     {16   0.4   2}    ;# xm2 xm3
-set gm(m2c)    {32   0.4   2}    ;# xm2c xm3c
-set gm(tc)     {56   0.5   4}    ;# xmtc
-set gm(t)      {56   1     4}    ;# xmt
+set gm(m2c)    {24   0.4   2}    ;# xm2c xm3c
+set gm(t)      {64   1     4}    ;# xmt
 set gm(off)    {1    0.5   1}    ;# xmoff
 set gm(pdp)    {2    0.5   1}    ;# xmpdp
 set gm(pdn)    {1    0.5   1}    ;# xmpdn
-set gm(vg)     {16   1     1}    ;# xmvg
+set gm(vg)     {4    0.4   1}    ;# xmvg
 set gm(vd)     {4    1     1}    ;# xmvd
-set gm(oc)     {12   0.5   2}    ;# xmocp xmocn
-set gm(o)      {32   1     2}    ;# xmop xmon
+set gm(sf)     {8    1     1}    ;# xmsf
+set gm(sd)     {4    0.5   1}    ;# xmsd
+set gm(oc)     {20   0.5   4}    ;# xmocp xmocn
+set gm(o)      {40   1     4}    ;# xmop xmon
 set gm(cm)     {16   1     1}    ;# xmcp xmcn
 set gm(cmc)    {16   0.5   1}    ;# xmccp xmccn
-set gm(rx)     {7    19}         ;# xrx
-set gm(rt)     {14   19}         ;# xrt
-set gm(rvg)    {1    19}         ;# xrvg
-set gm(rvs)    {0.5  77}         ;# xrvs
-set gm(rvd)    {1    19}         ;# xrvd
-set gm(rg)     {2    12.1}       ;# xrg
-set gm(rcl)    {2    1}          ;# xrcl
-set gm(ro)     {8    19}         ;# xrop xron
+set gm(rx)     {4    85.5}       ;# xrx
+set gm(rt)     {8    47.5}       ;# xrt
+set gm(ro)     {5    47.5}       ;# xrop xron
 set gm(rcm)    {1    19}         ;# xrcp xrcn
-set gm(cl)     10.4              ;# xcl, square side
+set gm(rvs)    {1    85}         ;# xrvs
+set gm(rvd)    {1    19}         ;# xrvd
+set gm(rsf)    {1    85.5}       ;# xrsf
+set gm(rsd)    {1    125}        ;# xrsd
+set gm(rg)     {2    11.85}      ;# xrg
+set gm(rcl)    {2    1}          ;# xrcl
+set gm(cl)     14.5              ;# xcl, square side
+set gm(cvg)    15                ;# xcvg, square side
 
 # ----------------------------------------------------------------------------
 # Drawing rules of this script (um)
@@ -164,8 +165,9 @@ proc place {device name x y args} {
 # Element forms:
 #   {n W L d g s}  {p W L d g s}  {r W L gate_side_net far_net}
 # A net written as "-" is left for the part to wire.
-# Every net of a part gets one Metal2 column in the part's left margin, so a
-# track runs from its column to its last stub and ends in Via2 on both.
+# Every net of a part gets a Metal2 column in a margin beside the rows (see
+# part_end), so a track runs from its column to its last stub and ends in
+# Via2 on both.
 
 proc part_begin {name} {
     global part
@@ -173,8 +175,13 @@ proc part_begin {name} {
     set part(name)   $name
     set part(nets)   {}
     set part(links)  {}
-    set part(reach)  {}
     set part(quiet)  {}
+    set part(mirror) {}
+    set part(names)  {}
+    set part(inner)  {}
+    set part(outer)  {}
+    set part(side)   left
+    set part(pair_tracks) 0
     set part(rows)   0
     set part(xmin)   1e9
     set part(xmax)  -1e9
@@ -251,6 +258,7 @@ proc row_span {elements} {
 
 # Channel nets and device height of a row
 proc row_nets {elements tapnet} {
+    global part
     # nets of each channel, gate side first
     set gate_nets [list $tapnet]
     set far_nets {}
@@ -270,7 +278,44 @@ proc row_nets {elements tapnet} {
         if {$size > $height} {set height $size}
     }
 
-    return [list [spread $far_nets] [spread $gate_nets] $height]
+    # In a row split about the axis an n-side net shares its p-side net's
+    # track, each running on its own side.
+    set pairs(far) {}
+    set pairs(gate) {}
+    if {$part(pair_tracks)} {
+        foreach {left right} $part(mirror) {
+            foreach channel {far gate} {
+                set nets [set ${channel}_nets]
+                if {$left in $nets && $right in $nets} {
+                    set ${channel}_nets [lsearch -all -inline -not -exact $nets $right]
+                    lappend pairs($channel) $left $right
+                }
+            }
+        }
+    }
+    # the quiet nets, then the inner ones, take the tracks next to the
+    # devices, so that their stubs are the shortest
+    set first {}
+    foreach net [concat $part(quiet) $part(inner)] {
+        if {$net ni $first} {lappend first $net}
+    }
+    set near {}
+    set rest {}
+    foreach net $gate_nets {
+        if {$net in $first} {lappend near $net} else {lappend rest $net}
+    }
+    set gate_nets [concat [lsort -command [list by_rank $first] $near] $rest]
+    set near {}
+    set rest {}
+    foreach net $far_nets {
+        if {$net in $first} {lappend near $net} else {lappend rest $net}
+    }
+    set far_nets [concat $rest [lreverse [lsort -command [list by_rank $first] $near]]]
+    return [list [spread $far_nets] [spread $gate_nets] $height $pairs(far) $pairs(gate)]
+}
+
+proc by_rank {ranking a b} {
+    return [expr {[lsearch -exact $ranking $a] - [lsearch -exact $ranking $b]}]
 }
 
 # Height of a row from its lowest edge to its top edge
@@ -292,7 +337,7 @@ proc row {x0 ybase side elements tapnet {pitch 0}} {
     set part(stubs,$gate_channel) {}
     set part(stubs,$far_channel)  {}
 
-    lassign [row_nets $elements $tapnet] far_nets gate_nets height
+    lassign [row_nets $elements $tapnet] far_nets gate_nets height far_pairs gate_pairs
 
     # u runs from the far channel (u = 0) towards the gate side
     set n_far  [llength $far_nets]
@@ -322,6 +367,13 @@ proc row {x0 ybase side elements tapnet {pitch 0}} {
                 [expr {$y0 + $side * ($u_gate + 0.4 + $k * $rule(pitch))}]
         }
         incr k
+    }
+
+    foreach {left right} $far_pairs {
+        set part(track,$far_channel,$right) $part(track,$far_channel,$left)
+    }
+    foreach {left right} $gate_pairs {
+        set part(track,$gate_channel,$right) $part(track,$gate_channel,$left)
     }
 
     # elements, packed, at a pitch, or centred on a list of places
@@ -428,28 +480,76 @@ proc row {x0 ybase side elements tapnet {pitch 0}} {
 proc part_end {ports exit} {
     global part rule partinfo
     set nets $part(nets)
-    set right [expr {[info exists part(right)] ? $part(right) : {}}]
-    foreach side {left right} {set slots($side) {}}
+    set y_bottom [expr {$part(ymin) - 1.0}]
+    set y_top [expr {$part(ymax) + 1.0}]
+
+    # span of each column: its tracks and links, and for a port the
+    # part's edge on the exit side
+    foreach net $nets {set ys($net) {}}
+    foreach key [array names part track,*] {
+        lappend ys([lindex [split $key ,] end]) $part($key)
+    }
+    foreach record $part(links) {
+        lappend ys([lindex $record 0]) [lindex $record 2]
+    }
     foreach net $nets {
-        set side [expr {$net in $right ? "right" : "left"}]
-        if {$net in $part(quiet)} {
-            lappend slots($side) "" "" $net "" ""
-        } else {
-            lappend slots($side) $net
+        set sorted [lsort -real $ys($net)]
+        set y1 [expr {[lindex $sorted 0] - 0.26}]
+        set y2 [expr {[lindex $sorted end] + 0.26}]
+        if {$net in $ports} {
+            if {$exit eq "bottom"} {set y1 $y_bottom} else {set y2 $y_top}
+        }
+        set span($net) [list $y1 $y2]
+    }
+
+    # Columns are packed outwards from the rows, on the side that part(side)
+    # names, the nets of part(inner) first and those of part(outer) beyond
+    # all others, and nets whose spans do not overlap share one. A quiet net keeps
+    # the two columns on each side free over its span. An n-side net takes
+    # the mirror image of its p-side net's column.
+    array set partner {}
+    array set mate {}
+    foreach {left right} $part(mirror) {
+        set partner($right) $left
+        set mate($left) $right
+    }
+    set order {}
+    foreach net $part(inner) {
+        if {$net in $nets} {lappend order $net}
+    }
+    foreach net $nets {
+        if {$net ni $part(inner) && $net ni $part(outer) && ![info exists partner($net)]} {
+            lappend order $net
         }
     }
-    set x_col0 [expr {$part(xmin) - 1.0 - [llength $slots(left)] * $rule(pitch)}]
-    set x_col1 [expr {$part(xmax) + 1.0}]
-    foreach side {left right} {
-        set k 0
-        foreach net $slots($side) {
-            if {$net ne ""} {
-                set x [expr {$side eq "left" ? $x_col0 : $x_col1}]
-                set part(column,$net) [expr {$x + $k * $rule(pitch)}]
-                set span($net) {}
-            }
-            incr k
+    foreach net $part(outer) {
+        if {$net in $nets} {lappend order $net}
+    }
+    array set busy {}
+    set k_last -1
+    set x_left $part(xmin)
+    set x_right $part(xmax)
+    foreach net $order {
+        set need [list $span($net)]
+        if {[info exists mate($net)]} {lappend need $span($mate($net))}
+        set reach [expr {$net in $part(quiet) ? 2 : 0}]
+        set k [expr {$net in $part(outer) ? $k_last + 1 + $reach : 0}]
+        while {![column_free busy $k $reach $need]} {incr k}
+        set k_last [expr {max($k_last, $k)}]
+        for {set j [expr {max(0, $k - $reach)}]} {$j <= $k + $reach} {incr j} {
+            foreach interval $need {lappend busy($j) $interval}
         }
+        if {$part(side) eq "right"} {
+            set part(column,$net) [expr {$part(xmax) + 1.0 + $k * $rule(pitch)}]
+            set x_right [expr {max($x_right, $part(column,$net) + 0.5)}]
+        } else {
+            set part(column,$net) [expr {$part(xmin) - 1.0 - $k * $rule(pitch)}]
+            set x_left [expr {min($x_left, $part(column,$net) - 0.5)}]
+        }
+    }
+    foreach {left right} $part(mirror) {
+        set part(column,$right) [expr {-$part(column,$left)}]
+        set x_right [expr {max($x_right, $part(column,$right) + 0.5)}]
     }
 
     # stubs and tracks of every channel
@@ -472,7 +572,6 @@ proc part_end {ports exit} {
             set x2 [expr {max($column, $high($net) + 0.15)}]
             hwire m3 $track $x1 $x2
             via via2 $column $track
-            lappend span($net) $track
         }
     }
 
@@ -481,48 +580,50 @@ proc part_end {ports exit} {
         lassign $record net x y
         hwire m3 $y $part(column,$net) $x
         via via2 $part(column,$net) $y
-        lappend span($net) $y
-    }
-    foreach record $part(reach) {
-        lassign $record net y
-        lappend span($net) $y
     }
 
-    set y_bottom [expr {$part(ymin) - 1.0}]
-    set y_top [expr {$part(ymax) + 1.0}]
     foreach net $nets {
-        set ys [lsort -real $span($net)]
-        set y1 [expr {[lindex $ys 0] - 0.26}]
-        set y2 [expr {[lindex $ys end] + 0.26}]
-        if {[lsearch -exact $ports $net] >= 0} {
-            if {$exit eq "bottom"} {
-                set y1 $y_bottom
-                set y_label [expr {$y1 + 0.3}]
-            } else {
-                set y2 $y_top
-                set y_label [expr {$y2 - 0.3}]
-            }
+        lassign $span($net) y1 y2
+        if {$net in $ports} {
+            set y_label [expr {$exit eq "bottom" ? $y1 + 0.3 : $y2 - 0.3}]
             label_on m2 $net $part(column,$net) $y_label
             set partinfo($part(name),exit,$net) \
                 [list $part(column,$net) [expr {$exit eq "bottom" ? $y1 : $y2}]]
         }
         vwire m2 $part(column,$net) $y1 $y2
     }
-    set part(xmin) [expr {$x_col0 - 0.5}]
-    if {[llength $slots(right)]} {
-        set part(xmax) [expr {$x_col1 + [llength $slots(right)] * $rule(pitch) + 0.5}]
+
+    # inner nets named for probes and reports
+    foreach net $part(names) {
+        lassign $span($net) y1 y2
+        set x $part(column,$net)
+        set y [expr {($y1 + $y2) / 2.0}]
+        box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+        label $net c m2
     }
+    set part(xmin) $x_left
+    set part(xmax) $x_right
     set part(ymin) $y_bottom
     set part(ymax) $y_top
     set partinfo($part(name),box) [list $part(xmin) $part(ymin) $part(xmax) $part(ymax)]
     save $part(name)
 }
 
-# A y that the net's column must reach, for wiring the part draws itself
-proc column_reach {net y} {
-    global part
-    part_net $net
-    lappend part(reach) [list $net $y]
+# True where column k and, for a quiet net, the reach columns on each side
+# are clear of every given span, with 0.6 um between ends
+proc column_free {busy_name k reach spans} {
+    upvar 1 $busy_name busy
+    for {set j [expr {max(0, $k - $reach)}]} {$j <= $k + $reach} {incr j} {
+        if {![info exists busy($j)]} continue
+        foreach taken $busy($j) {
+            lassign $taken a1 a2
+            foreach wanted $spans {
+                lassign $wanted b1 b2
+                if {$b1 < $a2 + 0.6 && $a1 < $b2 + 0.6} {return 0}
+            }
+        }
+    }
+    return 1
 }
 
 # ============================================================================
@@ -536,16 +637,25 @@ proc draw_holds {} {
     global hold part
     part_begin fl_hold
     set part(quiet) {cp cn}
+    set part(outer) {cp cn}
+    set part(side)  right
     set y [row 0 0 1 [list \
-        [list n $hold(det_w) $hold(det_l) hold vbn vss] \
-        [list n $hold(sw_w)  $hold(sw_l)  a hold b] \
-        [list n $hold(c_w)   $hold(c_l)   a hold cp] \
-        [list n $hold(c_w)   $hold(c_l)   a hold cn] \
+        [list r {*}$hold(rps) vdd hps] \
+        [list r {*}$hold(rns) vss hns] \
     ] vss]
-    row 0 [expr {$y + 0.6}] 1 [list \
-        [list p $hold(pu_w) $hold(pu_l) hold pdb vdd] \
-    ] vdd
-    part_end {a b cp cn pdb vbn vdd vss} bottom
+    set y [row 0 [expr {$y + 0.6}] 1 [list \
+        [list p {*}$hold(pu) hold pdb vdd] \
+        [list p {*}$hold(ps) hold vbp hps] \
+    ] vdd]
+
+    # switches at the exit, their channel of sources and drains on top
+    row 0 [expr {$y + 0.6}] -1 [list \
+        [list n {*}$hold(ns) hold vbnc hns] \
+        [list n {*}$hold(sw) a hold b] \
+        [list n {*}$hold(c)  a hold cp] \
+        [list n {*}$hold(c)  a hold cn] \
+    ] vss
+    part_end {a b cp cn pdb vbp vbnc vdd vss} top
 }
 
 # ----------------------------------------------------------------------------
@@ -555,8 +665,10 @@ proc draw_cmfb {} {
     global cmfb part
     part_begin cmfb_amp
     set part(quiet) {vp vn}
-    set rl $cmfb(res_l)
+    set part(outer) {vp vn}
+    set part(side)  right
 
+    set rl $cmfb(res_l)
     set y [row 0 0 1 [list \
         [list r $cmfb(tail_rw) $rl vss ts1] \
         [list r $cmfb(tail_rw) $rl vss ts2] \
@@ -564,6 +676,19 @@ proc draw_cmfb {} {
         [list r $cmfb(rlm_w)   $rl vdd lms] \
         [list r $cmfb(rls_w)   $rl vdd lss] \
     ] vss]
+
+    set ll $cmfb(load_l)
+    set y [row 0 [expr {$y + 0.6}] 1 [list \
+        [list p $cmfb(ls_w) $ll vdd vdd vdd] \
+        [list p $cmfb(ls_w) $ll sum sum lss] \
+        [list p $cmfb(lm_w) $ll vcmfb sum lms] \
+        [list p $cmfb(lr_w) $ll vcmfb vcmfb lrs] \
+        [list p $cmfb(lm_w) $ll vcmfb sum lms] \
+        [list p $cmfb(ls_w) $ll sum sum lss] \
+        [list p $cmfb(ls_w) $ll vdd vdd vdd] \
+        [list p $cmfb(clamp_w) $cmfb(clamp_l) vcmfb pdb vdd] \
+        [list p $cmfb(inv_p_w) $cmfb(inv_l) pdb pd vdd] \
+    ] vdd]
 
     set sw  [list $cmfb(switch_w) $cmfb(switch_l)]
     set tl  [list $cmfb(tail_w) $cmfb(tail_l)]
@@ -579,9 +704,10 @@ proc draw_cmfb {} {
         [list n $cmfb(inv_n_w) $cmfb(inv_l) pdb pd vss] \
     ] vss]
 
-    # ABBA in each pair, the second pair mirrored inside the first
+    # sensing pairs at the exit, ABBA in each pair, the second pair
+    # mirrored inside the first
     set ws [list $cmfb(sense_w) $cmfb(sense_l)]
-    set y [row 0 [expr {$y + 0.6}] 1 [list \
+    row 0 [expr {$y + 0.6}] 1 [list \
         [list n {*}$ws vss vss vss] \
         [list n {*}$ws sum vp src1] \
         [list n {*}$ws vcmfb vcm src1] \
@@ -592,47 +718,40 @@ proc draw_cmfb {} {
         [list n {*}$ws vcmfb vcm src1] \
         [list n {*}$ws sum vp src1] \
         [list n {*}$ws vss vss vss] \
-    ] vss]
-
-    set ll $cmfb(load_l)
-    set y [row 0 [expr {$y + 0.6}] 1 [list \
-        [list p $cmfb(ls_w) $ll vdd vdd vdd] \
-        [list p $cmfb(ls_w) $ll sum sum lss] \
-        [list p $cmfb(lm_w) $ll vcmfb sum lms] \
-        [list p $cmfb(lr_w) $ll vcmfb vcmfb lrs] \
-        [list p $cmfb(lm_w) $ll vcmfb sum lms] \
-        [list p $cmfb(ls_w) $ll sum sum lss] \
-        [list p $cmfb(ls_w) $ll vdd vdd vdd] \
-        [list p $cmfb(clamp_w) $cmfb(clamp_l) vcmfb pdb vdd] \
-        [list p $cmfb(inv_p_w) $cmfb(inv_l) pdb pd vdd] \
-    ] vdd]
-    part_end {vp vn vcm vcmfb vbn pd vdd vss} bottom
+    ] vss
+    part_end {vp vn vcm vcmfb vbn pd vdd vss} top
 }
 
 # ----------------------------------------------------------------------------
-# Pair C: one cmim array, fixed plates as a cross-coupled quad
+# Pair C: one cmim array in four cross-coupled quarters
 # ----------------------------------------------------------------------------
-# The four fixed plates form a quad, cp at top left and bottom right, with a
-# column of units on each side of it and an outer column of the other node,
-# so that a gradient moves both nodes alike. cp runs on TopMetal1 and cn on
-# TopMetal2, which lets the two cross at the centre of the quad. Bottom plates
-# leave through Via4 outside the MIM, because Via4 must stay 0.81 um from a
-# MIM edge, and drop on Metal4 to the switch row under the array.
+# The four fixed plates form a quad, cp at top left and bottom right. Each
+# fixed plate has two columns of its own node's units on its outer side, so
+# that both nodes have their centroid in the middle and a gradient moves them
+# alike. The top plates of a quarter are strapped on TopMetal1 across the
+# gaps. cp's two quarters meet through a TopMetal1 step across the middle of
+# the quad and cn's through TopMetal2 over it, and each node leaves at the
+# top on TopMetal2. Bottom plates leave through Via4
+# outside the MIM, because Via4 must stay 0.81 um from a MIM edge, and run on
+# Metal4 down the gaps to the switch row beyond the units.
 proc draw_pair_c {} {
     global cap part partinfo
     part_begin pair_c
     set hu [expr {$cap(unit) / 2.0}]
     set hf [expr {$cap(fixed) / 2.0}]
-    set gap_quad  4.5
-    set gap_side  2.5
-    set gap_route 4.6
+    set gap_quad 8.0
+    set gap      4.6
+    set gap_row  2.0
+    set strap    2.0
     set half_quad [expr {$cap(fixed) + $gap_quad / 2.0}]
-    set pitch_y [expr {(2.0 * $half_quad - $cap(unit)) / 3.0}]
     set xf [expr {$hf + $gap_quad / 2.0}]
-    set x_inner [expr {$half_quad + $gap_side + $hu}]
-    set x_outer [expr {$x_inner + $cap(unit) + $gap_route}]
+    set pitch [expr {$cap(unit) + $gap}]
+    set pitch_row [expr {$cap(unit) + $gap_row}]
+    set x_inner [expr {$gap_quad / 2.0 + $hu}]
 
-    # fixed quad, bottom plates merged on Metal5
+    # fixed quad, bottom plates joined by Metal5 down the middle. The gaps
+    # between cp and cn plates are wider than the rest to cut the plates'
+    # coupling.
     foreach {name sx sy} {pfixa -1 1 nfixa 1 1 nfixb -1 -1 pfixb 1 -1} {
         place cap_cmim c_$name [expr {$sx * $xf}] [expr {$sy * $xf}] \
             w $cap(fixed) l $cap(fixed) lmax 80 wmax 80
@@ -640,47 +759,55 @@ proc draw_pair_c {} {
     set edge [expr {$half_quad + 0.6}]
     set inner [expr {$gap_quad / 2.0 - 0.5}]
     rect m5 [expr {-$inner}] [expr {-$edge}] $inner $edge
-    rect m5 [expr {-$edge}] [expr {-$inner}] $edge $inner
 
-    # unit columns, rows counted from the bottom; the right columns leave
-    # their bottom slot empty
-    set slots {
-        n -1 {0a 2b 1a 2a}
-        p -1 {0a 2b 1a 2a}
-        p  1 {-  2d 1b 2c}
-        n  1 {-  2d 1b 2c}
+    # cp step across the middle on TopMetal1, cn over it on TopMetal2
+    set s [expr {$gap_quad / 2.0 + 2.2}]
+    hwire m6 0 [expr {-$s - $strap}] [expr {$s + $strap}] $strap
+    rect m6 [expr {-$s - $strap}] 0 [expr {-$s}] [expr {$gap_quad / 2.0 + 1.2}]
+    rect m6 $s [expr {-$gap_quad / 2.0 - 1.2}] [expr {$s + $strap}] 0
+    set c [expr {$gap_quad / 2.0 + 1.5}]
+    topvia $c $c
+    topvia [expr {-$c}] [expr {-$c}]
+    rect m7 [expr {-$c - 1.0}] [expr {-$c - 1.0}] [expr {$c + 1.0}] [expr {$c + 1.0}]
+
+    # units: node, side, vertical side, slots (inner column, outer column)
+    # of the row next to the quad, then of the outer row
+    set quarters {
+        p -1  1 {0a 2a 1a 2b}
+        n  1  1 {1b 2c 2d -}
+        n -1 -1 {0a 2a 1a 2b}
+        p  1 -1 {1b 2c 2d -}
     }
-    set y_low [expr {-$half_quad + $hu}]
     array set switches {low {} high {}}
-    foreach {node side bits} $slots {
-        set x [expr {$side * ($node eq "p" ? $x_inner : $x_outer)}]
-        set r 0
-        set ys {}
+    foreach {node sx sy bits} $quarters {
+        set k 0
         foreach bit $bits {
-            set y [expr {$y_low + $r * $pitch_y}]
-            if {$bit ne "-"} {
-                set unit "$node$bit"
-                place cap_cmim c_$unit $x $y w $cap(unit) l $cap(unit)
-                # Metal5 tab and via outside the MIM, Metal4 down the gap
-                set x_via [expr {$x + $side * ($hu + 0.95 + ($r % 2) * 1.3)}]
-                rect m5 [expr {$x + $side * $hu}] [expr {$y - 0.26}] \
-                    [expr {$x_via + $side * 0.15}] [expr {$y + 0.26}]
-                via via4 $x_via $y
-                if {$node eq "n"} {topvia $x $y}
-                lappend switches([expr {$r < 2 ? "low" : "high"}]) [list $unit $x_via $y]
-                lappend ys $y
-            }
-            incr r
+            set column [expr {$k % 2}]
+            set r [expr {$k / 2}]
+            incr k
+            set x [expr {$sx * ($x_inner + $column * $pitch)}]
+            set y [expr {$sy * ($half_quad + $gap_row + $hu + $r * $pitch_row)}]
+            if {$bit eq "-"} continue
+            set unit "$node$bit"
+            place cap_cmim c_$unit $x $y w $cap(unit) l $cap(unit)
+
+            # top plate strapped towards the quad
+            set y_near [expr {$y - $sy * ($hu + $gap_row + 1.0)}]
+            vwire m6 $x $y_near $y $strap
+            set far($node,$sx,$column) [expr {$y + $sy * ($hu - 1.0)}]
+
+            # Metal5 tab and via outside the MIM, Metal4 down the gap
+            set x_via [expr {$x + $sx * ($hu + 0.95 + $r * 1.3)}]
+            rect m5 [expr {$x + $sx * $hu}] [expr {$y - 0.26}] \
+                [expr {$x_via + $sx * 0.15}] [expr {$y + 0.26}]
+            via via4 $x_via $y
+            lappend switches([expr {$sy < 0 ? "low" : "high"}]) [list $unit $x_via $y]
         }
-        set y1 [lindex [lsort -real $ys] 0]
-        set y2 [lindex [lsort -real $ys] end]
-        set x_column($node,$side) $x
-        set y_column($node,$side) [list $y1 $y2]
     }
+    set y_array [expr {$half_quad + $gap_row + 2 * $pitch_row - $gap_row + 0.6}]
 
     # switch rows, the lower units' under the array and the upper units'
     # over it, one Metal3 track per unit
-    set y_array [expr {$half_quad + 0.6}]
     set row_top 0
     foreach group {low high} side {-1 1} {
         set records [lsort -real -index 1 $switches($group)]
@@ -720,56 +847,40 @@ proc draw_pair_c {} {
         }
     }
 
-    # cp on TopMetal1: columns, tabs into the quad, bus over the top
-    set y_cn [expr {$row_top + 3.0}]
-    set y_cp [expr {$y_cn + 3.8}]
-    foreach side {-1 1} {
-        lassign $y_column(p,$side) y1
-        vwire m6 $x_column(p,$side) $y1 [expr {$y_cp + 1.0}] 2.0
-        set y_tab [expr {$side < 0 ? $xf : -$xf}]
-        hwire m6 $y_tab $x_column(p,$side) [expr {$side * $xf}] \
-            [expr {$pitch_y - $cap(unit) + 0.8}]
+    # cp and cn leave at the top on TopMetal2 from the inner columns of the
+    # upper quarters
+    set y_exit [expr {$row_top + 2.0}]
+    set x_cp [expr {-$x_inner}]
+    set x_cn $x_inner
+    foreach net {cp cn} x [list $x_cp $x_cn] node {p n} side {-1 1} {
+        set y_via [expr {$far($node,$side,0) - 0.3}]
+        topvia $x $y_via
+        vwire m7 $x $y_via $y_exit $strap
+        label_on m7 $net $x [expr {$y_exit - 0.5}]
     }
-    hwire m6 $y_cp [expr {-$x_inner - 1.0}] [expr {$x_inner + 1.0}] 2.0
+    set partinfo(pair_c,exit,cp) [list $x_cp $y_exit]
+    set partinfo(pair_c,exit,cn) [list $x_cn $y_exit]
 
-    # cn on TopMetal2: columns, a jumper across the quad's centre, bus
-    foreach side {-1 1} {
-        set x $x_column(n,$side)
-        lassign $y_column(n,$side) y1 y2
-        vwire m7 $x $y1 [expr {$y_cn + 1.0}] 2.0
-    }
-    set c [expr {$gap_quad / 2.0 + 1.35}]
-    topvia $c $c
-    topvia [expr {-$c}] [expr {-$c}]
-    rect m7 [expr {-$c - 1.0}] [expr {-$c - 1.0}] [expr {$c + 1.0}] [expr {$c + 1.0}]
-    topvia $xf [expr {$half_quad - 2.0}]
-    vwire m7 $xf [expr {$half_quad - 2.0}] [expr {$y_cn + 1.0}] 2.0
-    hwire m7 $y_cn [expr {-$x_outer - 1.0}] [expr {$x_outer + 1.0}] 2.0
-
-    # quad bottom plates to vss
+    # quad bottom plates to vss, down the middle gap past the lower units
     set y_stack [expr {-$y_array - 1.4}]
-    vwire m5 0 [expr {-$y_array}] $y_stack 1.0
+    vwire m5 0 [expr {-$half_quad}] $y_stack 1.0
     via via4 0 $y_stack
     via via3 0 $y_stack
     link vss 0 $y_stack
 
-    set x_edge [expr {$x_outer + $hu + 3.5}]
-    part_extent [expr {-$x_edge}] $y_bottom $x_edge [expr {$y_cp + 1.0}]
-    label_on m6 cp 0 $y_cp
-    label_on m7 cn [expr {$x_outer - 4.0}] $y_cn
+    set x_edge [expr {$x_inner + $pitch + $hu + 3.5}]
+    part_extent [expr {-$x_edge}] $y_bottom $x_edge [expr {$y_exit - 1.0}]
     part_end {t0 t1 t2 vss} top
-    set partinfo(pair_c,bus,cp) [list $y_cp [expr {-$x_inner - 1.0}] [expr {$x_inner + 1.0}]]
-    set partinfo(pair_c,bus,cn) [list $y_cn [expr {-$x_outer - 1.0}] [expr {$x_outer + 1.0}]]
-    save pair_c
 }
 
 # ----------------------------------------------------------------------------
-# gm_cell: p side left, n side right, every row centred on x = 0
+# gm_cell: p side left, n side right, mirrored about x = 0
 # ----------------------------------------------------------------------------
-# Rows are collected first and drawn in the order that suits the wiring
-proc add_row {key elements tap} {
+# Rows are collected first and drawn in the order that suits the wiring.
+# places, where given, are the element centres; side -1 turns the gates down.
+proc add_row {key elements tap {places 0} {side 1}} {
     upvar 1 rows rows
-    set rows($key) [list $elements $tap]
+    set rows($key) [list $elements $tap $places $side]
 }
 
 # One finger of a MOS given as {W L fingers}
@@ -783,139 +894,171 @@ proc rppd {size a b} {
     return [list r $w $l $a $b]
 }
 
-# A matched pair, ABBA in groups, an odd last finger as AB, dummies at the
-# ends tied to the row's rail
-proc pair_row {kind size a b rail} {
+# Two devices of one size with their fingers alternating A B A B, split in
+# two halves around a centre group, dummies at both ends. B's drain and
+# source are exchanged, so that the row is its own mirror image with A and B
+# exchanged.
+proc interleave_row {kind size a b rail {centre {}}} {
     set count [lindex $size 2]
     set finger_a [finger $kind $size {*}$a]
-    set finger_b [finger $kind $size {*}$b]
+    lassign $b d g source
+    set finger_b [finger $kind $size $source $g $d]
     set dummy [finger $kind $size $rail $rail $rail]
-    set elements [list $dummy]
-    for {set k 0} {$k + 1 < $count} {incr k 2} {
-        lappend elements $finger_a $finger_b $finger_b $finger_a
-    }
-    if {$count % 2} {lappend elements $finger_a $finger_b}
-    lappend elements $dummy
-    return $elements
+    set fingers {}
+    for {set k 0} {$k < $count} {incr k} {lappend fingers $finger_a $finger_b}
+    return [concat [list $dummy] [lrange $fingers 0 [expr {$count - 1}]] $centre \
+        [lrange $fingers $count end] [list $dummy]]
 }
 
-# Two matched pairs of one size (M2 and M3), each side ABBA, n side mirrored
-proc quad_row {kind size a b c d rail} {
-    set count [lindex $size 2]
+# The p side's fingers left of the axis, in the order given, and the n
+# side's as their mirror image right of it, drain and source exchanged,
+# dummies at both ends. A side is a list of {d g s}, one for each finger.
+proc split_row {kind size pside nside rail {centre {}} {left {}} {right {}}} {
     set dummy [finger $kind $size $rail $rail $rail]
-    set elements [list $dummy]
-    foreach {first second} [list $a $b $d $c] {
-        set finger_1 [finger $kind $size {*}$first]
-        set finger_2 [finger $kind $size {*}$second]
-        for {set k 0} {$k < $count} {incr k 2} {
-            lappend elements $finger_1 $finger_2
-            if {$k + 1 < $count} {lappend elements $finger_2 $finger_1}
-        }
+    set elements [concat $left [list $dummy]]
+    foreach terminals $pside {
+        lappend elements [finger $kind $size {*}$terminals]
     }
-    lappend elements $dummy
-    return $elements
+    set elements [concat $elements $centre]
+    foreach terminals [lreverse $nside] {
+        lassign $terminals d g source
+        lappend elements [finger $kind $size $source $g $d]
+    }
+    return [concat $elements [list $dummy] $right]
 }
 
-proc draw_gm {{name gm_cell}} {
-    global gm part
-    part_begin $name
-    set part(quiet) {inp inn outp outn}
-    set part(right) {outp outn}
+# count copies of one finger's terminals
+proc repeat {count terminals} {
+    return [lrepeat $count $terminals]
+}
 
-    # degeneration, lead zero and cascode-gate divider
-    add_row rdeg [list \
-        [rppd $gm(rg)  sp sn] \
-        [rppd $gm(rcl) sp cla] \
-        [rppd $gm(rvs) dvg vcg] \
-    ] vss
-    add_row rbias [list \
-        [rppd $gm(rx)  vdd axp] \
-        [rppd $gm(rt)  vss atp] \
-        [rppd $gm(ro)  vss aop] \
-        [rppd $gm(rcm) vdd acp] \
-        [rppd $gm(rvg) vdd avg] \
-        [rppd $gm(rvd) vss svg] \
-        [rppd $gm(rcm) vdd acn] \
-        [rppd $gm(ro)  vss aon] \
-        [rppd $gm(rt)  vss atn] \
-        [rppd $gm(rx)  vdd axn] \
-    ] vss
-
-    # tails and their cascodes, input pair
-    add_row tail  [pair_row n $gm(t)  {ctp vbn atp}  {ctn vbn atn}  vss] vss
-    add_row tailc [pair_row n $gm(tc) {sp vbnc ctp}  {sn vbnc ctn}  vss] vss
-    add_row input [pair_row n $gm(m1) {xp inp sp}    {xn inn sn}    vss] vss
-
-    # output sinks; their cascodes with the cascode-gate bias and the
-    # power-down inverter at the ends
-    add_row sinks [concat \
-        [list [finger n $gm(vd) vcg vbn svg]] \
-        [pair_row n $gm(oc) {outp inn cop} {outn inp con} vss] \
-        [list [finger n $gm(pdn) pdb pd vss]]] vss
-    add_row sink_sources [pair_row n $gm(o) {cop vbn aop} {con vbn aon} vss] vss
-
-    # X-node sources and their cascodes
-    add_row xsrc  [pair_row p $gm(x)  {cxp vbp axp}  {cxn vbp axn}  vdd] vdd
-    add_row xcasc [pair_row p $gm(xc) {xp vbpc cxp}  {xn vbpc cxn}  vdd] vdd
-
-    # M2 and M3, then their cascodes
-    add_row m23 [quad_row p $gm(m2) {d2p xp vdd} {d3p xp vdd} \
-        {d2n xn vdd} {d3n xn vdd} vdd] vdd
-    add_row m23c [quad_row p $gm(m2c) {sp vcg d2p} {outp vcg d3p} \
-        {sn vcg d2n} {outn vcg d3n} vdd] vdd
-
-    # common-mode trim, cascode-gate diode, X clamps, power-down inverter
-    add_row trim [list \
-        [finger p $gm(cm)  vdd vdd vdd] \
-        [finger p $gm(cmc) outp vbpc ccp] \
-        [finger p $gm(cm)  ccp vcmfb acp] \
-        [finger p $gm(off) xp pdb vdd] \
-        [finger p $gm(vg)  dvg dvg avg] \
-        [finger p $gm(pdp) pdb pd vdd] \
-        [finger p $gm(off) xn pdb vdd] \
-        [finger p $gm(cm)  ccn vcmfb acn] \
-        [finger p $gm(cmc) outn vbpc ccn] \
-        [finger p $gm(cm)  vdd vdd vdd] \
-    ] vdd
-
-    # rows carrying the outputs and inputs sit next to the exit, to keep
-    # pair C's wiring short
-    set y 0.0
-    foreach key {sinks input m23c trim sink_sources m23 xcasc xsrc tailc tail rbias rdeg} {
-        lassign $rows($key) elements tap
-        set x0 [expr {-[row_span $elements] / 2.0}]
-        set y [expr {[row $x0 $y 1 $elements $tap] + 0.6}]
-    }
-
-    # lead-zero cap over the rows; its top plate leaves on TopMetal1
-    set half [expr {$gm(cl) / 2.0}]
-    set xc 0.0
+# A cmim square over the rows from y up: the top plate leaves on TopMetal1
+# to the left, the bottom plate on Metal5 to the right, both down to Metal3.
+# Returns the next free y.
+proc part_mim {name side y top_net bottom_net} {
+    set half [expr {$side / 2.0}]
     set yc [expr {$y + $half + 2.0}]
-    place cap_cmim gm_cl $xc $yc w $gm(cl) l $gm(cl)
-    set xt [expr {$xc - $half - 3.0}]
-    hwire m6 $yc $xt [expr {$xc - $half + 0.5}] 2.0
+    place cap_cmim $name 0.0 $yc w $side l $side
+    set xt [expr {-$half - 3.0}]
+    hwire m6 $yc $xt [expr {-$half + 0.5}] 2.0
     rect m6 [expr {$xt - 1.0}] [expr {$yc - 1.0}] [expr {$xt + 1.0}] [expr {$yc + 1.0}]
     rect m5 [expr {$xt - 0.6}] [expr {$yc - 0.6}] [expr {$xt + 0.6}] [expr {$yc + 0.6}]
     rect via5 [expr {$xt - 0.31}] [expr {$yc - 0.31}] [expr {$xt + 0.31}] [expr {$yc + 0.31}]
     via via4 $xt $yc
     via via3 $xt $yc
-    link cla $xt $yc
-    set xb [expr {$xc + $half + 2.5}]
+    link $top_net $xt $yc
+    set xb [expr {$half + 2.5}]
     set yb [expr {$yc + 2.5}]
-    hwire m5 $yb [expr {$xc + $half}] [expr {$xb + 0.4}] 1.0
+    hwire m5 $yb $half [expr {$xb + 0.4}] 1.0
     via via4 $xb $yb
     via via3 $xb $yb
-    link sn $xb $yb
-    part_extent [expr {$xt - 1.0}] $y [expr {$xb + 1.0}] [expr {$yc + $half + 0.6}]
+    link $bottom_net $xb $yb
+    part_extent [expr {$xt - 1.0}] $y [expr {-$xt + 1.0}] [expr {$yc + $half + 0.6}]
+    return [expr {$yc + $half + 2.0}]
+}
+
+proc draw_gm {{name gm_cell}} {
+    global gm part
+    part_begin $name
+    # x is kept apart from s as well, because their coupling acts as a lead
+    # in the local loop and moves the inductor's Q at 18 MHz
+    set part(quiet)  {inp inn outp outn xp xn}
+    set part(mirror) {inp inn outp outn xp xn sp sn cop con aop aon ccp ccn acp acn
+                      d2p d2n d3p d3n atp atn axp axn}
+    set part(names)  {xp xn sp sn vcg vsc}
+    set part(inner)  {outp inp xp sp cla}
+
+    # output sink cascodes, split like the followers since their drains are
+    # the outputs; the cascode diode, the vcg sink and the power-down
+    # inverter on the axis
+    add_row sinks [split_row n $gm(oc) [repeat 4 {outp vsc cop}] [repeat 4 {outn vsc con}] vss \
+        [list \
+            [finger n $gm(vd)  vcg vbn svg] \
+            [finger n $gm(sd)  vsc vsc asd] \
+            [finger n $gm(pdn) pdb pd vss]]] vss
+
+    # followers: M2 and M3 cascodes, with the common-mode trim and its
+    # cascodes at the ends, input devices with their gates down, degeneration
+    # on the axis; M2 and M3 of one side share a centroid
+    add_row m23c [split_row p $gm(m2c) \
+        {{sp vcg d2p} {outp vcg d3p} {outp vcg d3p} {sp vcg d2p}} \
+        {{sn vcg d2n} {outn vcg d3n} {outn vcg d3n} {sn vcg d2n}} vdd \
+        [list [finger p $gm(pdp) pdb pd vdd]] \
+        [list [finger p $gm(cm) ccp vcmfb acp] [finger p $gm(cmc) outp vbpc ccp]] \
+        [list [finger p $gm(cmc) ccn vbpc outn] [finger p $gm(cm) acn vcmfb ccn]]] vdd
+    add_row input [split_row n $gm(m1) [repeat 4 {xp inp sp}] [repeat 4 {xn inn sn}] vss] \
+        vss 0 -1
+    add_row rdeg [list [rppd $gm(rcl) sp cla] [rppd $gm(rg) sp sn]] vss {-3.3 0.0}
+
+    # tails, interleaved
+    add_row tail [interleave_row n $gm(t) {sp vbnc atp} {sn vbnc atn} vss] vss
+
+    # M2 and M3 with the vcg replica on the axis and the X clamps at the
+    # ends, then the X sources, interleaved, with the sink-bias source
+    add_row m23 [split_row p $gm(m2) \
+        {{d2p xp vdd} {d3p xp vdd} {d3p xp vdd} {d2p xp vdd}} \
+        {{d2n xn vdd} {d3n xn vdd} {d3n xn vdd} {d2n xn vdd}} vdd \
+        [list [finger p $gm(vg) dvg dvg vdd]] \
+        [list [finger p $gm(off) xp pdb vdd]] [list [finger p $gm(off) vdd pdb xn]]] vdd
+    add_row xsrc [interleave_row p $gm(x) {xp vbp axp} {xn vbp axn} vdd \
+        [list [finger p $gm(sf) vsc vbp asf]]] vdd
+
+    # output sink sources, interleaved
+    add_row sink_sources [interleave_row n $gm(o) {cop vbnc aop} {con vbnc aon} vss] vss
+
+    # source degeneration and bias resistors
+    add_row rmid [list \
+        [rppd $gm(ro) vss aop] \
+        [rppd $gm(rt) vss atp] \
+        [rppd $gm(rt) vss atn] \
+        [rppd $gm(ro) vss aon] \
+    ] vss
+    add_row rshort [list \
+        [rppd $gm(rcm) vdd acp] \
+        [rppd $gm(rvd) vss svg] \
+        [rppd $gm(rcm) vdd acn] \
+    ] vss
+    add_row rlong [list \
+        [rppd $gm(rx)  vdd axp] \
+        [rppd $gm(rsf) vdd asf] \
+        [rppd $gm(rsd) vss asd] \
+        [rppd $gm(rvs) vcg dvg] \
+        [rppd $gm(rx)  vdd axn] \
+    ] vss
+
+    # rows carrying pair C's nets sit next to the exit, the input devices
+    # first with their gates down
+    set y 0.0
+    foreach key {input sinks m23c rdeg lead tail m23 xsrc sink_sources
+                 rmid rshort rlong bypass} {
+        switch $key {
+            lead   {set y [part_mim gm_cl  $gm(cl)  $y cla sn]}
+            bypass {set y [part_mim gm_cvg $gm(cvg) $y vcg vdd]}
+            default {
+                set part(pair_tracks) [expr {$key in {sinks m23c input m23}}]
+                lassign $rows($key) elements tap places side
+                if {[llength $places] > 1} {
+                    set first [lindex [element_size [lindex $elements 0]] 0]
+                    set x0 [expr {[lindex $places 0] - $first / 2.0}]
+                } else {
+                    set x0 [expr {-[row_span $elements] / 2.0}]
+                }
+                set y [expr {[row $x0 $y $side $elements $tap $places] + 0.6}]
+            }
+        }
+    }
     part_end {inp inn outp outn vcmfb vbn vbnc vbp vbpc pd vdd vss} bottom
 }
 
 # ============================================================================
 # fl_ind: parts, the channel between the two rows, power rails
 # ============================================================================
-# Cell A, the holds, the CMFB and cell B sit side by side, the gm cells in
-# the same orientation, above the channel; pair C sits under it. Signals cross on Metal3
-# tracks, pair C on TopMetal1 and power on Metal4 with Metal5 over it.
+# Cell A and cell B sit side by side above the channel, in the same
+# orientation. Under it sit the CMFB, the holds and pair C, each with pair
+# C's nets on its side next to pair C. Pair C's nets run at the bottom of the channel,
+# cp on Metal4 and cn on Metal5, thin lines that each span little more than
+# the distance between the cells. Signals cross on Metal3 tracks and power
+# on Metal4 with Metal5 over it.
 
 proc place_part {cell name dx dy} {
     global offset
@@ -934,70 +1077,119 @@ proc exit_of {name net} {
     return [list [expr {$x + $dx}] [expr {$y + $dy}]]
 }
 
+# TopVia1 from a TopMetal1 pad down to Metal5, and Via4 on to Metal4
+proc stack_down {x y bottom} {
+    rect m6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    if {$bottom eq "m4"} {via via4 $x $y}
+}
+
 proc draw_top {} {
     global partinfo rule offset
     load fl_ind
 
-    # channel slots above y = 0
-    set signals {a b vcmfb_a vcmb vcm vbn vbnc vbp vbpc pd pdb t0 t1 t2}
+    # channel above y = 0: pair C's nets, signal tracks, power rails
+    set bus(cn) 1.2
+    set bus(cp) 3.0
+    set layer(cp) m4
+    set layer(cn) m5
+    # a and b lie next to the static pd, and a free track keeps b off the
+    # bias lines
+    set signals {a pd b {} vbn vcmfb_a vbnc vbp vbpc}
     set k 0
     foreach net $signals {
-        set slot($net) [expr {1.0 + $k * $rule(pitch)}]
+        if {$net ne ""} {set slot($net) [expr {5.0 + $k * $rule(pitch)}]}
         incr k
     }
-    set slot(vss) [expr {$slot(t2) + 3.0}]
-    set slot(vdd) [expr {$slot(vss) + 4.5}]
-    set y_parts [expr {$slot(vdd) + 3.0}]
-
-    # top row
-    set x_next 10.0
-    foreach {cell name} {gm_cell xa fl_hold xhold cmfb_amp xcmfb gm_cell xb} {
-        lassign $partinfo($cell,box) x1 y1 x2 y2
-        place_part $cell $name [expr {$x_next - $x1}] [expr {$y_parts - $y1}]
-        set x_next [expr {$x_next + $x2 - $x1 + 4.0}]
-    }
-
-    # pair C under the channel, centred between cell A's outputs and cell
-    # B's inputs
-    set x_out [lindex [exit_of xa outn] 0]
-    set x_in  [lindex [exit_of xb inn] 0]
-    set x_mid [expr {($x_out + $x_in) / 2.0}]
-    lassign $partinfo(pair_c,box) x1 y1 x2 y2
-    place_part pair_c xcap $x_mid [expr {-$y2}]
+    set slot(vss) [expr {$slot([lindex $signals end]) + 1.7}]
+    set slot(vdd) [expr {$slot(vss) + 2.2}]
+    set y_parts [expr {$slot(vdd) + 1.7}]
 
     set ports {
         xa    {inp a inn b outp cp outn cn vcmfb vcmfb_a vbn vbn vbnc vbnc vbp vbp
                vbpc vbpc pd pd vdd vdd vss vss}
-        xcmfb {vp cp vn cn vcm vcm vcmfb vcmfb_a vbn vbn pd pd vdd vdd vss vss}
         xb    {inp cp inn cn outp b outn a vcmfb vcmb vbn vbn vbnc vbnc vbp vbp
                vbpc vbpc pd pd vdd vdd vss vss}
-        xcap  {t0 t0 t1 t1 t2 t2 vss vss}
-        xhold {a a b b cp cp cn cn pdb pdb vbn vbn vdd vdd vss vss}
+        xcmfb {vp cp vn cn vcm vcm vcmfb vcmfb_a vbn vbn pd pd vdd vdd vss vss}
+        xcap  {t0 t0 t1 t1 t2 t2 vss vss cp cp cn cn}
+        xhold {a a b b cp cp cn cn pdb pdb vbp vbp vbnc vbnc vdd vdd vss vss}
     }
 
-    # pair C's buses in this cell's frame
-    foreach net {cp cn} {
-        lassign $partinfo(pair_c,bus,$net) y bx1 bx2
-        set bus($net) [expr {$y - $y2}]
-        set reach($net) [list [expr {$bx1 + $x_mid}] [expr {$bx2 + $x_mid}]]
+    # upper row
+    set x_next 10.0
+    foreach {cell name} {gm_cell xa gm_cell xb} {
+        lassign $partinfo($cell,box) x1 y1 x2 y2
+        place_part $cell $name [expr {$x_next - $x1}] [expr {$y_parts - $y1}]
+        set x_next [expr {$x_next + $x2 - $x1 + 4.0}]
+    }
+    set drops {}
+    foreach name {xa xb} {
+        foreach {local net} [dict get $ports $name] {
+            lappend drops [list $net [lindex [exit_of $name $local] 0]]
+        }
     }
 
-    # drops from every exit to its slot; pair C's nets go on down to their
-    # bus and rise to TopMetal1 (cp) or TopMetal2 (cn)
+    # lower row with its top edge at y = 0: the CMFB, the holds, pair C.
+    # The CMFB's vp lines up with cell A's outp, so that cp spans no more
+    # than the cells and cn no more than cp did before. The row moves by the
+    # least step that keeps every Metal2 riser clear of the drops from above.
+    foreach net [array names slot] {set level($net) $slot($net)}
+    foreach net {cp cn} {set level($net) $bus($net)}
+    foreach net {t0 t1 t2 pdb vcm} {set level($net) 1.0}
+    set level(vcmb) [expr {$y_parts - 1.0}]
+    lassign $partinfo(pair_c,box) px1 py1 px2 py2
+    lassign $partinfo(cmfb_amp,box) cx1 cy1 cx2 cy2
+    lassign $partinfo(fl_hold,box) hx1 hy1 hx2 hy2
+    set x_hold [expr {$px1 - 4.0 - $hx2}]
+    set x_cmfb [expr {$x_hold + $hx1 - 4.0 - $cx2}]
+    set x_start [expr {[lindex [exit_of xa outp] 0] - $x_cmfb \
+        - [lindex $partinfo(cmfb_amp,exit,vp) 0]}]
+    for {set step 0} {1} {incr step} {
+        set x_mid [expr {$x_start + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.2}]
+        set lower [list \
+            cmfb_amp [expr {$x_mid + $x_cmfb}] \
+            fl_hold  [expr {$x_mid + $x_hold}] \
+            pair_c   $x_mid]
+        set clear 1
+        foreach {cell dx} $lower name {xcmfb xhold xcap} {
+            foreach {local net} [dict get $ports $name] {
+                if {$cell eq "pair_c" && $net in {cp cn}} continue
+                set x [expr {[lindex $partinfo($cell,exit,$local) 0] + $dx}]
+                foreach drop $drops {
+                    lassign $drop net_above x_above
+                    if {abs($x - $x_above) < 0.6 && $level($net) + 0.7 > $level($net_above)} {
+                        set clear 0
+                    }
+                }
+            }
+        }
+        if {$clear} break
+    }
+    foreach {cell dx} $lower name {xcmfb xhold xcap} {
+        lassign $partinfo($cell,box) x1 y1 x2 y2
+        place_part $cell $name $dx [expr {-$y2}]
+    }
+
+    # drops and risers from every exit to its slot; pair C's nets go to their
+    # line at the bottom of the channel on TopMetal1 (cp) or TopMetal2 (cn)
     foreach {name map} $ports {
         foreach {local net} $map {
             lassign [exit_of $name $local] x y
-            if {$net in {cp cn}} {
-                set yb $bus($net)
-                vwire m2 $x $y $yb
-                via via2 $x $yb
-                via via3 $x $yb
-                via via4 $x $yb
-                rect m5 [expr {$x - 0.5}] [expr {$yb - 0.5}] [expr {$x + 0.5}] [expr {$yb + 0.5}]
-                rect via5 [expr {$x - 0.31}] [expr {$yb - 0.31}] \
-                    [expr {$x + 0.31}] [expr {$yb + 0.31}]
-                rect m6 [expr {$x - 1.0}] [expr {$yb - 1.0}] [expr {$x + 1.0}] [expr {$yb + 1.0}]
-                if {$net eq "cn"} {topvia $x $yb}
+            if {$name eq "xcap" && $net in {cp cn}} {
+                vwire m7 $x $y $bus($net) 2.0
+                topvia $x $bus($net)
+                stack_down $x $bus($net) $layer($net)
+            } elseif {$net in {cp cn}} {
+                vwire m2 $x $y $bus($net)
+                via via2 $x $bus($net)
+                via via3 $x $bus($net)
+                if {$net eq "cn"} {via via4 $x $bus($net)}
+            } elseif {![info exists slot($net)]} {
+                # a port of one part alone is labelled on its exit
+                vwire m2 $x $y $level($net)
+                label_on m2 $net $x [expr {($y + $level($net)) / 2.0}]
+                continue
             } else {
                 vwire m2 $x $y $slot($net)
                 via via2 $x $slot($net)
@@ -1007,21 +1199,17 @@ proc draw_top {} {
         }
     }
 
-    # tracks, pair C's buses, power on Metal4 and Metal5
+    # tracks, pair C's lines, power on Metal4 and Metal5
     set x_min 1e9
     set x_max -1e9
     foreach net [array names reach] {
         set xs [lsort -real $reach($net)]
         set x1 [expr {[lindex $xs 0] - 1.0}]
         set x2 [expr {[lindex $xs end] + 1.0}]
-        if {$net eq "cp"} {
-            hwire m6 $bus(cp) $x1 $x2 2.0
-            label_on m6 cp [expr {$x1 + 1.0}] $bus(cp)
-            continue
-        }
-        if {$net eq "cn"} {
-            hwire m7 $bus(cn) $x1 $x2 2.0
-            label_on m7 cn [expr {$x1 + 1.0}] $bus(cn)
+        if {$net in {cp cn}} {
+            hwire $layer($net) $bus($net) $x1 $x2
+            box [um $x1] [um [expr {$bus($net) - 0.1}]] [um [expr {$x1 + 0.2}]] [um [expr {$bus($net) + 0.1}]]
+            label $net c $layer($net)
             continue
         }
         if {$x1 < $x_min} {set x_min $x1}
@@ -1032,13 +1220,11 @@ proc draw_top {} {
         }
     }
     foreach net {vss vdd} {
-        hwire m4 $slot($net) $x_min $x_max 3.0
-        hwire m5 $slot($net) $x_min $x_max 3.0
-        for {set x [expr {$x_min + 1.0}]} {$x < $x_max - 1.0} {set x [expr {$x + 10.0}]} {
-            foreach dy {-0.9 0 0.9} {
-                rect via4 [expr {$x - 0.1}] [expr {$slot($net) + $dy - 0.1}] \
-                    [expr {$x + 0.1}] [expr {$slot($net) + $dy + 0.1}]
-            }
+        hwire m4 $slot($net) $x_min $x_max 1.2
+        hwire m5 $slot($net) $x_min $x_max 1.2
+        for {set x [expr {$x_min + 1.0}]} {$x < $x_max - 1.0} {set x [expr {$x + 5.0}]} {
+            rect via4 [expr {$x - 0.1}] [expr {$slot($net) - 0.1}] \
+                [expr {$x + 0.1}] [expr {$slot($net) + 0.1}]
         }
         label_on m5 $net [expr {$x_min + 0.5}] $slot($net)
     }
