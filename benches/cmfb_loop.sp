@@ -53,8 +53,8 @@ cload     out 0  2p
 xcell_a   a  b  cp cn probe_y vbn vbnc vbp vbpc pd vdd 0  gm_cell
 xcell_b   cp cn b  a  vcmb    vbn vbnc vbp vbpc pd vdd 0  gm_cell
 xcmfb     cp cn src probe_x vbn pd vdd 0  cmfb_amp
-xcap_p    cp 0 t0 t1 t2 0  trim_cap  cnom=6.97p cpar=0.17p
-xcap_n    cn 0 t0 t1 t2 0  trim_cap  cnom=6.97p cpar=0.17p
+xcap_p    cp 0 t0 t1 t2 0  trim_cap  cnom=6.97p cpar=0.21p
+xcap_n    cn 0 t0 t1 t2 0  trim_cap  cnom=6.97p cpar=0.21p
 vprobe    probe_y probe_x  dc 0 ac {probe_v}
 iprobe    0 probe_x  dc 0 ac {probe_i}
 

@@ -12,7 +12,7 @@ port bench: floating inductor impedance at 5 MHz against C/Gm^2
 .param code = 3
 .param vincm = 1.65
 .param cnode = 6.97p
-.param cpar_c = 0.17p
+.param cpar_c = 0.21p
 
 * ----------------------------------------------------------------------------
 * Supplies, bias and static pins

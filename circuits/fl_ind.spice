@@ -20,8 +20,10 @@ xcmfb    cp cn vcm vcmfb_a vbn pd vdd vss  cmfb_amp
 * ----------------------------------------------------------------------------
 * Node pair C, trimmed with the ladder
 * ----------------------------------------------------------------------------
-xcap_p   cp vss t0 t1 t2 vss  trim_cap  cnom=6.97p cpar=0.17p
-xcap_n   cn vss t0 t1 t2 vss  trim_cap  cnom=6.97p cpar=0.17p
+* cpar is cell A's output (24 fF), cell B's input (52 fF), the CMFB's input
+* (74 fF) and the drawn wiring, 57 fF on each node in the extraction.
+xcap_p   cp vss t0 t1 t2 vss  trim_cap  cnom=6.97p cpar=0.21p
+xcap_n   cn vss t0 t1 t2 vss  trim_cap  cnom=6.97p cpar=0.21p
 
 * ----------------------------------------------------------------------------
 * Power-down hold of b and of pair C at a
@@ -49,13 +51,4 @@ xhold_sw   a    hold b   vss sg13_hv_nmos  w=4u l=0.5u  as=1.36p ad=1.36p ps=8.6
 xhold_cp   a    hold cp  vss sg13_hv_nmos  w=2u l=0.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xhold_cn   a    hold cn  vss sg13_hv_nmos  w=2u l=0.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ----------------------------------------------------------------------------
-* Wire-load estimates
-* ----------------------------------------------------------------------------
-cwire_a     a       vss  30f
-cwire_b     b       vss  30f
-cwire_cp    cp      vss  25f
-cwire_cn    cn      vss  25f
-cwire_cmfb  vcmfb_a vss  10f
-cwire_hold  hold    vss  10f
 .ends fl_ind

@@ -7,7 +7,7 @@
 *   N1      cell A input 33 fF, cell B output 34, C2 off units 48, wires 65
 *   N2      cell A input 33, cell B output 34, follower 28, C2 switches at
 *           code 3 186, wires 50
-*   pair C  cell A output 34, cell B input 33, CMFB input 74, wire 25
+*   pair C  set inside fl_ind, from its extraction
 
 .subckt lpf_top inp inn outp outn ibias pd trim0 trim1 trim2 vdd vss
 + cpar_n1=0.18p cpar_n2=0.33p cpar_c2=0

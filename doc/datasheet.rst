@@ -53,22 +53,23 @@ from the double termination times the follower's gain of about 0.84.
 ------------------
 
 Each input NMOS of gm_cell is held by a super source follower whose feedback
-PMOS supplies the degeneration resistor's current, and a matched PMOS copies
-that current to the output. The loop crosses unity at 580 MHz. A 165 fF lead
-capacitor across the degeneration resistor and output sinks whose cascode
-gates are driven by the opposite input cancel the residual lag, so that the
-floating inductor keeps a positive Q through the passband at tt. Body effect
-leaves each follower a gain of about 0.8, so the degeneration resistor is
-sized for 500 uS at tt rather than for 1/R.
+PMOS (M2) supplies the degeneration resistor's current, and a matched PMOS
+(M3) copies that current to the output. The X-node sources drop 0.7 V on
+rppd and the tails and output sinks 0.25 V, so that the current sources add
+little noise, and M2 and M3 carry 80 uA each. The sinks' cascodes take a
+fixed bias of their own. The local loop crosses unity at 295 to 425 MHz
+over the corners. A 315 fF lead capacitor across the degeneration resistor
+cancels most of the residual lag. Body effect leaves each follower a gain of
+about 0.8, so the degeneration resistor is sized for 500 uS at tt rather
+than for 1/R.
 
 3.3 Common mode
 ---------------
 
 The CMFB of each floating inductor senses node pair C with two NMOS pairs and
 drives the trim part of cell A's output loads. Its vcm-side load is a
-0.5 PU diode beside a 1.5 PU copy of the signal side's 2 PU diode, so that
-vcmfb sits at the vbp level at balance while its gain is seven times that of
-a plain diode load. Its reference is the input
+0.5 PU diode beside a 1.5 PU copy of the signal side's 2 PU diode, which
+gives seven times the gain of a plain diode load. Its reference is the input
 common mode, taken at INP and INN through 2 x 100 kohm, so that pair C sits
 at the ladder's level at every supply. Cell B has no CMFB. Its trim loads sit
 at vcmb, the level that balances its outputs, and its residual common-mode
@@ -79,10 +80,12 @@ current flows into the terminations.
 
 PD high pulls every bias line to its rail and closes switches from N1 to N2
 and to both nodes of pair C in each floating inductor, so that N2 keeps a DC
-level and the CMFB starts near its final level. After PD falls,
-bias_gen drives its lines from a faster replica for about 0.25 us, and the
-switch opens once vbn has risen past an NMOS threshold. The output tone is
-within 0.001 dB of its settled amplitude 1.5 us after PD falls.
+level and the CMFB starts near its final level. After PD falls, bias_gen
+drives its lines from a faster replica for about 0.25 us. The holds open
+only once a replica of one tail unit outruns 0.8 of an X-source unit, that
+is once the tails can carry M2's share, and they behave the same way at
+power-on, when the supply ramps up with PD low. The output tone is within
+0.001 dB of its settled amplitude 1.5 us after PD falls.
 
 4. Characteristics
 ==================

@@ -6,9 +6,9 @@
 # Every part is its own cell; finish_gds.py cuts one GDS per part from fl_ind.gds.
 
 # ----------------------------------------------------------------------------
-# Sizes: pair C (trim_cap at cnom 6.97p, cpar 0.17p, grounded)
+# Sizes: pair C (trim_cap at cnom 6.97p, cpar 0.21p, grounded)
 # ----------------------------------------------------------------------------
-set cap(fixed)       41.61   ;# sidefixed, two plates a bank
+set cap(fixed)       41.45   ;# sidefixed, two plates a bank
 set cap(unit)        18.40   ;# sideunit
 set cap(switch_w)    14.305  ;# wswitch
 set cap(switch_l)    0.45
