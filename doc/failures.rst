@@ -208,3 +208,47 @@ Two of the ten mismatch samples of the ac bench at tt found no operating
 point with the reworked gm_cell: the transient operating point in 10 ns
 steps stopped with "timestep too small". In 2 ns steps both converged, and
 every bench now uses them.
+
+20. LVS against schematics with wire loads
+==========================================
+
+The committed schematics carry estimated wire loads as plain capacitors,
+which LVS refuses as ideal elements. ``make layout`` now writes LVS views
+into build/lvs with every element named cw... left out, and both
+configurations match the layout against those views.
+
+21. Traps of the layout build
+=============================
+
+Magic reloaded a .mag left from an earlier build instead of the script's
+cells, so every build starts from an empty folder. Tcl's integer division
+put vias half a grid off, so every half-size is divided by 2.0. A second
+``gds write`` in one Magic session dropped pSD from the rppd bodies, so
+Magic writes the GDS once and finish_gds.py cuts the parts with KLayout.
+After the channel tracks were reordered, the VSS rail was placed after a
+track that was no longer the last one and shorted vbp to VDD. The rails
+now follow the last track in the list. Pair C's trim and VSS exits ran into
+cell A's mirrored output drops at Metal2 spacing, so the lower row is placed
+at the smallest shift that keeps every riser clear of the drops above it.
+
+22. Wiring of pair C
+====================
+
+The first drawing put about 180 fF on each node of pair C and a redraw for
+the reworked gm_cell 160 fF, from long top-metal buses, wide cells, and the
+CMFB and holds between cells A and B. The extracted inductor then missed
+C/Gm^2 by 4.0 to 5.5%. Mirrored columns packed close, pair C's nets on the
+tracks nearest the devices, the array in four cross-coupled quarters with
+wider gaps between cp and cn plates, and thin buses with the CMFB and holds
+beside pair C brought the wiring to 57 fF per node (flat extraction), which
+is in cpar. The error is 3.2 to 4.0% at the five corners. The layout plan
+allows 50 fF, so the wiring stays listed as open.
+
+23. Coupling between X and the source node
+==========================================
+
+The extracted gm_cell couples its X node to the source node s. With 14.5 fF
+between them the extracted Q at tt was 89, and with 7.5 fF it is 47,
+because the coupling acts as a lead in the local loop. The layout with less
+coupling is kept, since it stays closer to the schematic, and the lead
+remains the schematic's lead capacitor.
