@@ -90,77 +90,136 @@ power-on, when the supply ramps up with PD low. The output tone is within
 4. Characteristics
 ==================
 
-The figures below were made by ``signoff run signoff/ladder.toml`` at the
-commit that carries this table, on schematic netlists. Each response figure
-is at the trim code that the 27 C search picked for that process.
+@CHAR@
 
-====================================  =====  ======  ======  =======  =======  ======  ============
-Row                                   Unit   tt      ss_hot  ss_cold  ff_cold  ff_hot  Limit
-====================================  =====  ======  ======  =======  =======  ======  ============
-Trim code                                    3       1       1        6        6
--3 dB frequency                       MHz    24.16   23.05   23.46    24.84    24.03   21.6 to 26.4
-Passband ripple to 18 MHz             dB     0.207   0.289   0.383    0.204    0.240   at most 0.6
-Attenuation at 40 MHz                 dB     27.30   24.54   25.76    29.86    25.62   at least 17
-Gain at 1 MHz                         dB     -7.59   -7.78   -7.60    -7.49    -7.61   at least -10
-HD3, 5 MHz, 300 mVpp                  dBc    -105.1  -85.5   -98.0    -94.2    -92.7   at most -40
-Input-referred noise, 1 to 20 MHz     uVrms  217.2   265.5   201.7    179.9    241.1   at most 200
-Wake error at 1.5 us                  dB     <0.001  <0.001  <0.001   <0.001   <0.001  at most 0.5
-Supply current at 3.3 V, 27 C         mA     4.63    4.60    4.60     4.65     4.65    at most 6.5
-Local loop phase margin               deg    60.6    61.3    57.5     60.2     65.6    at least 45
-CMFB phase margin                     deg    60.7    64.0    61.6     57.9     63.5    at least 45
-CMFB common-mode error 1 us after PD  mV     9.4     10.6    6.9      9.1      15.1    at most 20
-Inductance against C/Gm^2 at 5 MHz    %      2.43    2.10    2.27     2.71     2.66    at most 5
-Inductor Q at 18 MHz, code 7                 369     176     43       -322     -40
-====================================  =====  ======  ======  =======  =======  ======  ============
+5. Noise
+========
 
-The -3 dB frequency at the middle code at tt (function_tt) is 24.16 MHz. Over
-ten mismatch samples at tt the -3 dB frequency lies between 23.92 and
-24.26 MHz, the ripple between 0.182 and 0.233 dB and the attenuation at
-40 MHz between 26.31 and 28.44 dB. The power-down current at ff_hot is
-0.108 uA. The inductor's Q at code 7 misses the plan's 150 at ss_cold and is
-negative at the fast corners, where the residual lag of gm_cell is largest.
+@NOISE@
 
-5. Blocks
+6. Crossings
+============
+
+The crossings of the ranges were run by ``make crossings`` at commit
+a8562a1, before the inductor was drawn, on schematic netlists with the
+estimated wire loads. They pair fast MOS with 125 C and 3.0 V, slow MOS with
+low rppd and cmim (bcs) and fast MOS with high ones (wcs) at both ends of
+the temperature range, and input common modes of 1.5 and 1.8 V at the five
+corners. Each crossing picks its own trim code at 27 C. The results are
+listed in the following table.
+
+=============  ====  ======  ======  =======  =====  ======  =====  =====  =====  ======  ======
+Crossing       Code  f3db    Ripple  Atten40  Gain   HD3     Noise  gm PM  CM PM  L err   Q
+                     MHz     dB      dB       dB     dBc     uVrms  deg    deg    %       18 MHz
+=============  ====  ======  ======  =======  =====  ======  =====  =====  =====  ======  ======
+ff_hot_3v0     6     23.08   0.383   22.65    -7.58  -63.3   171.5  74.2   56.5   3.29    -23
+ss_cold_bcs    6     24.20   0.141   27.09    -7.56  -76.4   123.6  67.0   57.0   3.08    -770
+ss_hot_bcs     6     23.14   0.397   22.74    -7.69  -69.5   172.3  73.0   58.0   3.15    -23
+ff_cold_wcs    0     25.44   0.459   27.53    -7.41  -82.6   133.3  62.6   59.0   2.52    17
+ff_hot_wcs     0     23.53   0.149   24.99    -7.55  -65.5   184.5  74.7   59.6   2.98    212
+tt_cm1v5       3     23.74   0.219   26.37    -7.58  -77.8   148.9  66.3   58.2   2.76    56
+tt_cm1v8       3     23.81   0.208   26.50    -7.48  -77.5   148.7  66.7   58.2   2.76    59
+ss_hot_cm1v5   0     24.15   0.180   27.65    -7.75  -73.2   182.0  69.2   61.4   2.60    61
+ss_hot_cm1v8   0     24.15   0.175   27.54    -7.60  -72.9   181.9  69.7   61.4   2.62    62
+ss_cold_cm1v5  0     25.12   0.425   28.71    -7.59  -85.2   133.9  63.2   60.6   2.57    19
+ss_cold_cm1v8  0     25.14   0.417   28.88    -7.49  -83.3   134.0  63.7   60.6   2.55    19
+ff_cold_cm1v5  6     24.60   0.181   29.13    -7.48  -78.1   122.1  65.2   55.2   3.02    125
+ff_cold_cm1v8  6     24.67   0.182   29.37    -7.40  -77.9   122.0  65.6   55.2   3.02    139
+ff_hot_cm1v5   6     23.13   0.346   22.95    -7.62  -63.5   170.9  73.6   56.0   3.19    -27
+ff_hot_cm1v8   6     23.25   0.359   23.07    -7.51  -63.9   170.1  73.8   56.0   3.26    -26
+=============  ====  ======  ======  =======  =====  ======  =====  =====  =====  ======  ======
+
+Every row of the specification is met at every crossing, with Q at code 3
+given for reference. The CMFB common-mode error 1 us after enable is 1.6 to
+13.6 mV at twelve crossings, the worst being the power-on start at
+ss_cold_bcs. At ff_hot_wcs, ff_hot_cm1v5 and ff_hot_cm1v8 the start from VSS
+found no transient solution at its first time point, so the row was not
+measured there. That case is listed as open. A lone gm_cell's Gm moves
+0.2% between 1.5 and 1.8 V of input common mode at tt, against 1.1% before
+the output sinks took a fixed cascode bias.
+
+7. Blocks
 =========
 
 The block figures below were made by ``signoff sim signoff/ladder.toml
-gm_cell bias_gen trim_cap sf_buf ctrl`` at the five corners, on schematic
-netlists. The gm_cell figures are those of a lone cell with its inputs driven
-through 1 kohm and its outputs held at 1.65 V.
+BLOCK --corner CORNER``, one block and corner per run, at commit e1dbc43, on
+schematic netlists. The gm_cell figures are those of a lone cell with its
+inputs driven through 1 kohm and its outputs held at 1.65 V, and its local
+loop is measured by the gm_loop bench.
 
-====================================  =======  =====  ======  =======  =======  ======
-Figure                                Unit     tt     ss_hot  ss_cold  ff_cold  ff_hot
-====================================  =======  =====  ======  =======  =======  ======
-gm_cell Gm at 1 MHz                   uS       505.9  451.8   466.5    569.8    544.3
-gm_cell output resistance             kohm     2672   1328    2574     3330     2255
-gm_cell output capacitance            fF       34.2   36.4    35.5     33.3     33.3
-gm_cell output noise at 5 MHz         pA/rtHz  10.2   10.6    8.9      9.8      11.5
-gm_cell input noise at 5 MHz          nV/rtHz  15.2   18.5    14.2     12.6     16.6
-gm_cell HD3, 150 mVpp at 5 MHz        dBc      -75.8  -80.0   -79.5    -73.3    -71.2
-gm_cell supply current                mA       0.85   0.84    0.83     0.85     0.87
-bias_gen supply current               uA       244    243     236      245      252
-bias_gen slowest line settling to 1%  ns       153    195     168      130      144
-sf_buf gain at 1 MHz                  dB       -1.54  -1.73   -1.57    -1.44    -1.55
-sf_buf bandwidth with 2 pF            MHz      246    203     266      280      213
-trim_cap CL at code 3                 pF       6.96   7.65    7.65     6.27     6.27
-====================================  =======  =====  ======  =======  =======  ======
+====================================  =======  ======  ======  =======  =======  ======
+Figure                                Unit     tt      ss_hot  ss_cold  ff_cold  ff_hot
+====================================  =======  ======  ======  =======  =======  ======
+gm_cell Gm at 1 MHz                   uS       500.9   434.9   464.6    567.1    522.7
+gm_cell output resistance             kohm     3714    2999    4601     3840     2522
+gm_cell output capacitance            fF       34.1    35.5    34.6     33.2     34.1
+gm_cell input capacitance             fF       51.7    53.1    48.8     51.0     56.4
+gm_cell output noise at 5 MHz         pA/rtHz  7.17    7.67    6.16     6.75     8.31
+gm_cell input noise at 5 MHz          nV/rtHz  11.6    14.5    10.7     9.57     13.1
+gm_cell HD3, 150 mVpp at 5 MHz        dBc      -58.7   -54.5   -62.9    -58.3    -47.3
+gm_cell supply current                mA       0.558   0.557   0.536    0.561    0.581
+gm_cell local loop unity gain         MHz      368     295     389      425      308
+gm_cell local loop phase margin       deg      66.5    69.5    63.5     65.4     73.7
+bias_gen supply current               uA       283     282     274      285      292
+bias_gen vbp settling to 1%           ns       1380    2432    2905     1194     1158
+bias_gen other lines settling to 1%   ns       112     149     134      96       109
+sf_buf gain at 1 MHz                  dB       -1.49   -1.64   -1.51    -1.39    -1.51
+sf_buf bandwidth with 2 pF            MHz      342     275     384      403      287
+sf_buf input capacitance              fF       48.8    49.6    48.7     48.3     49.2
+trim_cap CL at code 3                 pF       6.96    7.65    7.65     6.27     6.27
+====================================  =======  ======  ======  =======  =======  ======
 
-6. Open rows
+A lone gm_cell meets the architecture's targets for Gm at tt, output
+resistance, output capacitance and loop phase margin, but its HD3 misses
+-60 dBc at every corner except ss_cold. The filter's HD3 stays far inside
+its row, because the ladder nodes swing only about 40 mV peak per side. The
+X-source bias line vbp is slow to settle, because of its rppd degeneration
+and line filter, but the wake and start rows are met at every corner.
+
+8. Layout
+=========
+
+One floating inductor is drawn by layout/fl_ind.tcl from the kit's device
+generators and occupies 123,660 um2. It is DRC clean in the kit's deck and
+matches its schematic in LVS (``signoff run signoff/fl_ind.toml``). The two
+gm_cells sit side by side with mirrored followers, interleaved tails, X
+sources and sinks, and the degeneration resistor and lead on the centre
+line. Pair C is one cmim array in four cross-coupled quarters around the
+fixed plates, with the CMFB and the holds beside it. The layout is shown in
+the following figure.
+
+.. image:: fl_ind_layout.png
+
+The extraction gives the wiring below, against the schematic's estimates.
+The wiring of pair C is in the drawn capacitor's cpar (0.21 pF in all).
+
+=========================  =========  ========
+Net                        Extracted  Estimate
+=========================  =========  ========
+cp, cn (wiring only)       57 fF      50 fF
+x (M1 drain, M2/M3 gates)  34 fF      3 fF
+s (source of M1)           48 fF      5 fF
+vcg                        85 fF      5 fF
+vsc                        53 fF      5 fF
+gm_cell outputs            18 fF      10 fF
+a, b                       48, 38 fF  30 fF
+=========================  =========  ========
+
+9. Open rows
 ============
 
-One binding row is missed and stays open in the pending list, and the model
-row waits for the model. The whole sign-off runs made so far are listed in
-the following table with the noise and common-mode figures that each gave.
+The model row waits for the model. The items below are open and stand in
+the pending list with their figures.
 
-===  =============================================================  ==================  ================
-Run  Change                                                         Worst noise         Worst CM error
-===  =============================================================  ==================  ================
-1    fast gm_cell, CMFB reference at vdd/2                          260 uVrms (ss_hot)  237 mV (ff_cold)
-2    CMFB reference at the input common mode                        264 uVrms (ss_hot)  167 mV (ff_cold)
-3    pair C held at N1 in power-down, CMFB gain raised seven times  266 uVrms (ss_hot)  15 mV (ff_hot)
-===  =============================================================  ==================  ================
-
-Run 3 met the common-mode row. The noise is set by gm_cell, whose outputs
-carry 9 to 12 pA/rtHz against a budget of 4 pA/rtHz: the feedback and copy
-PMOS are not degenerated, and the tail and sink sources are degenerated by
-only 0.1 V. No run has yet been aimed at the noise.
+* The inductor's Q at 18 MHz is negative at ff_hot and at three crossings,
+  after three leads were tried.
+* The wiring of pair C is 57 fF per node against the 50 fF that the layout
+  plan allows.
+* gm_cell's schematic wire loads are below the extraction on its inner
+  nets, which the lone-cell benches still use.
+* The vbp line settles after the tail line.
+* A lone gm_cell's HD3 misses the architecture's -60 dBc at four corners.
+* The start from VSS was not measured at three ff_hot crossings.
+* bias_gen's vdd/2 divider still draws 3.3 uA and feeds nothing.
+* signoff's results table labels the response rows schematic although they
+  run the extracted inductor.

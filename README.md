@@ -10,9 +10,11 @@ Gm is set by an rppd resistor and every time constant is an rppd times a
 cap_cmim, so a 3-bit trim of all four ladder capacitors brings the corner
 back at each process corner.
 
-This is a first cut of the whole filter at transistor level. The corners,
-mismatch, the drawn inductor and the Python model come next, and every part
-that is not met or not built yet is listed in `signoff/pending`.
+The whole filter is built at transistor level, and one floating inductor is
+drawn in Magic. Every filter bench runs that inductor's extraction in both
+halves of the ladder, so the response figures below are extracted figures.
+The Python model comes next, and every part that is not met or not built yet
+is listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -30,10 +32,10 @@ The blocks are hand-written SPICE subcircuits in `circuits/`.
 
 | Block | Function |
 |---|---|
-| gm_cell | degenerated transconductor, each input in a super source follower, cascoded sources |
+| gm_cell | degenerated transconductor, each input in a super source follower, rppd-degenerated sources |
 | cmfb_amp | CMFB of node pair C with two sensing pairs |
 | trim_cap | cap_cmim bank with 1, 2 and 4 units switched at the bottom plate |
-| fl_ind | floating inductor: two gm_cells, two trim_caps, one cmfb_amp and the power-down hold |
+| fl_ind | floating inductor: two gm_cells, two trim_caps, one cmfb_amp and the power-down holds; drawn in layout/fl_ind.tcl |
 | sf_buf | NMOS source follower into the ADC |
 | bias_gen | IBIAS mirrors, cascode levels, vcm, power-down and fast-settle |
 | ctrl | hv CMOS buffers for PD and TRIM2..TRIM0 |
@@ -73,8 +75,9 @@ The project needs these tools on the machine:
   is signed off; SIGNOFF OPEN means that everything that failed is on the
   pending list.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit in `$PDK_ROOT`.
-- Python 3 with numpy and pytest (installed from `requirements.txt`), and
-  GNU make.
+- Magic, Netgen and KLayout with the kit's set-up, for the drawn inductor.
+- Python 3 with numpy, pytest and the klayout module (installed from
+  `requirements.txt`), and GNU make.
 
 ## 4. Use
 
@@ -82,12 +85,24 @@ On a fresh machine with the kit, these two commands do all the set-up.
 
 ```
 make          # every bench of the filter at tt, then the results table
-make check    # the tests and the whole sign-off run, as CI runs them
+make check    # tests, layout, layout rules and every sign-off configuration, as CI runs them
 ```
 
-`make test` runs the measurement tests alone, and `make corners` runs every
-bench at every corner. The configuration is `signoff/ladder.toml`, which
-includes the specification's limits in `signoff/ladder.limits.toml`.
+The other targets are listed below.
+
+| Target | Work |
+|---|---|
+| `make test` | the tests of the measurement code |
+| `make layout` | draws fl_ind with Magic into build/layout and writes the LVS views |
+| `make layout-rules` | the project's own LU.b and wide-metal spacing check on the GDS |
+| `make plot` | the layout picture in doc/ |
+| `make corners` | every filter bench at every corner |
+| `make crossings` | the crossings of the ranges, outside CI (`JOBS` runs at once) |
+| `make noise-split` | the noise of every device at `CORNER` (default ss_hot) |
+
+`signoff/ladder.toml` signs off the filter and includes the specification's
+limits in `signoff/ladder.limits.toml`. `signoff/fl_ind.toml` signs off the
+drawn inductor (DRC, LVS and the inductance row on its extraction).
 
 ## 5. Layout of the repository
 
@@ -95,7 +110,9 @@ includes the specification's limits in `signoff/ladder.limits.toml`.
 |---|---|
 | circuits/ | one subcircuit a file |
 | benches/ | ngspice benches, one per bench name of the configuration |
-| bilateral_ladder/ | measurement code: response figures, HD3, the ac bench |
-| tests/ | pytest tests of the measurement code, and their cases |
-| signoff/ | configuration, locked limits and the pending list |
+| bilateral_ladder/ | measurement code: response figures, HD3, the ac and start-up benches, the noise split, the layout rules |
+| layout/ | Magic script of fl_ind, GDS finishing and the layout picture |
+| tests/ | pytest tests of the measurement code, their cases and the planted faults |
+| signoff/ | configurations, locked limits and the pending list |
+| crossings/ | the configuration of the crossings, which CI does not run |
 | doc/ | datasheet, design review and design failures |
