@@ -39,6 +39,10 @@ BANKS = {
 }
 HELD_AT_VSS_V = 0.05
 
+# pair C inside each floating inductor, for a flat extraction of fl_ind
+INDUCTORS = ("xdut.xl2_p", "xdut.xl2_n")
+PAIR_C = ("cp", "cn")
+
 # a start more than this far from its rail at t = 0 did not start there
 START_TOLERANCE_V = 0.1
 
@@ -103,14 +107,69 @@ def settle_deck(header, netlist, folder):
     ]) + "\n"
 
 
-def rail_ic(settled, rail_nodes=RAIL_NODES, banks=BANKS):
+def subckt_lines(netlist, name):
+    """Element lines of one subcircuit, continuation lines joined."""
+    lines, inside = [], False
+    for raw in netlist.splitlines():
+        line = raw.strip()
+        words = line.lower().split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return lines
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif inside and line and not line.startswith("*"):
+            lines.append(line)
+    if inside:
+        raise StartError(f"subcircuit {name} has no .ends")
+    return None
+
+
+def extracted_members(netlist, instances=INDUCTORS, rails=PAIR_C):
+    """Nodes of a flat fl_ind that float with each node of pair C.
+
+    A flat extraction names no trim_cap, so the banks are found through their
+    cap_cmim devices: every plate joined to a pair C node through cap_cmim
+    alone, and the inner node behind each such device's series resistor.
+    A hierarchical fl_ind gives nothing here, because BANKS covers it.
+    """
+    lines = subckt_lines(netlist, "fl_ind")
+    if lines is None:
+        raise StartError("the netlist holds no fl_ind")
+    caps = []
+    for line in lines:
+        words = line.lower().split()
+        if len(words) >= 4 and words[3] == "cap_cmim":
+            caps.append(tuple(words[:3]))
+
+    members = {}
+    for rail in rails:
+        group, devices = {rail}, set()
+        grown = True
+        while grown:
+            grown = False
+            for device, plus, minus in caps:
+                if device not in devices and (plus in group or minus in group):
+                    devices.add(device)
+                    group |= {plus, minus} - {"vss"}
+                    grown = True
+        nodes = (group - {rail}) | {f"{device}.1" for device in devices}
+        for instance in instances:
+            members.update({f"{instance}.{node}": f"{instance}.{rail}" for node in nodes})
+    return members
+
+
+def rail_ic(settled, rail_nodes=RAIL_NODES, banks=BANKS, members=None):
     """Settled .ic lines with the rail nodes, and what floats with them, moved.
 
     Each rail node is set to the parameter start_level. A capacitor bank on a
     rail node moves with it: its plates behind the cap_cmim series resistor,
     and its switched-off units, shift by the same step. Plates held at VSS by
-    a closed switch stay there.
+    a closed switch stay there. Banks are named by instance prefix (banks) or
+    node by node (members).
     """
+    members = members or {}
     settled_levels = {}
     for line in settled.splitlines():
         match = re.match(r"^\.ic v\(([^)]+)\) = (\S+)$", line.strip())
@@ -120,17 +179,19 @@ def rail_ic(settled, rail_nodes=RAIL_NODES, banks=BANKS):
             settled_levels[match[1]] = float(match[2])
         except ValueError:
             raise StartError(f"settled voltage of {match[1]} is not a number: {match[2]}") from None
-    missing = [node for node in (*rail_nodes, *banks.values()) if node not in settled_levels]
+    missing = [node for node in (*rail_nodes, *banks.values(), *members.values())
+               if node not in settled_levels]
     if missing:
         raise StartError(f"no settled voltage for {', '.join(sorted(set(missing)))}")
 
     lines = []
     for node, level in settled_levels.items():
-        bank = next((prefix for prefix in banks if node.startswith(prefix)), None)
+        prefix = next((prefix for prefix in banks if node.startswith(prefix)), None)
+        owner = members.get(node) or (banks[prefix] if prefix else None)
         if node in rail_nodes:
             value = "{start_level}"
-        elif bank and abs(level) > HELD_AT_VSS_V:
-            value = f"{{start_level + {level - settled_levels[banks[bank]]:.6g}}}"
+        elif owner and abs(level) > HELD_AT_VSS_V:
+            value = f"{{start_level + {level - settled_levels[owner]:.6g}}}"
         else:
             value = f"{level:.6g}"
         lines.append(f".ic v({node}) = {value}")
@@ -200,7 +261,8 @@ def main():
         code = int(figures["trim_code"])
         if not (folder / "settled.ic").is_file():
             raise StartError("wrnodev wrote no settled.ic")
-        ic_lines = rail_ic((folder / "settled.ic").read_text())
+        members = extracted_members(Path(netlist).read_text())
+        ic_lines = rail_ic((folder / "settled.ic").read_text(), members=members)
         figures.update(run_ngspice(folder, "rails", rails_deck(header, netlist, code, vdd, ic_lines)))
         errors, offset = start_errors(figures, vdd)
     except StartError as error:

@@ -16,9 +16,12 @@ and held over supply and temperature. The design is built in IHP SG13G2 with
 sg13_hv MOS, rppd resistors and cap_cmim capacitors, on one 3.0 to 3.6 V
 supply.
 
-Every figure in this datasheet comes from schematic netlists with junction
-areas and estimated wire loads. No layout is drawn yet, and no figure comes
-from an extracted layout or from the model.
+One floating inductor is drawn (section 8), and every filter bench runs its
+extraction in both halves of the ladder. Each figure below is marked
+extracted (the filter with the extracted inductor and schematic netlists of
+the other blocks) or schematic (schematic netlists with junction areas and
+estimated wire loads), and names the run that made it. No figure comes from
+the model yet.
 
 2. Pins
 =======
@@ -90,7 +93,56 @@ power-on, when the supply ramps up with PD low. The output tone is within
 4. Characteristics
 ==================
 
-@CHAR@
+The figures below are extracted: every filter bench ran the drawn
+inductor's extraction in both halves, with schematic netlists of the other
+blocks. They were made by ``signoff sim signoff/ladder.toml BENCH --corner
+CORNER``, one bench and corner per run, at commit 68b7ffe. Each response
+figure is at the trim code that the 27 C search picked for that process.
+
+====================================  =====  ======  ======  =======  =======  ======  ============
+Row                                   Unit   tt      ss_hot  ss_cold  ff_cold  ff_hot  Limit
+====================================  =====  ======  ======  =======  =======  ======  ============
+Trim code                                    3       0       0        6        6
+-3 dB frequency                       MHz    23.72   24.15   25.04    24.56    23.18   21.6 to 26.4
+Passband ripple to 18 MHz             dB     0.250   0.185   0.453    0.191    0.324   at most 0.6
+Attenuation at 40 MHz                 dB     26.43   27.70   27.99    29.20    23.09   at least 17
+Gain at 1 MHz                         dB     -7.52   -7.66   -7.53    -7.44    -7.56   at least -10
+HD3, 5 MHz, 300 mVpp                  dBc    -77.5   -72.8   -83.5    -78.0    -63.7   at most -40
+Input-referred noise, 1 to 20 MHz     uVrms  147.8   181.2   133.2    121.2    169.4   at most 200
+Wake error at 1.5 us                  dB     <0.001  <0.001  <0.001   <0.001   <0.001  at most 0.5
+CMFB common-mode error 1 us after PD  mV     @CM@
+Inductance against C/Gm^2 at 5 MHz    %      3.51    3.30    3.25     3.84     4.03    at most 5
+Inductor Q at 18 MHz, code 3                 46.5    56.8    17.2     75.2     -29.2
+====================================  =====  ======  ======  =======  =======  ======  ============
+
+Over ten mismatch samples at each corner the response stays inside its rows,
+as the following table shows (extracted, the same runs).
+
+========  ==============  ==============  ==============
+Corner    f3db, MHz       Ripple, dB      Atten40, dB
+========  ==============  ==============  ==============
+tt        23.62 to 24.02  0.209 to 0.281  25.92 to 27.33
+ss_hot    22.29 to 24.31  0.144 to 0.358  23.12 to 28.53
+ss_cold   23.22 to 25.14  0.428 to 0.565  25.33 to 28.32
+ff_cold   24.45 to 24.89  0.176 to 0.205  28.45 to 30.81
+ff_hot    23.06 to 23.47  0.291 to 0.372  22.80 to 23.70
+========  ==============  ==============  ==============
+
+The -3 dB frequency at the middle code at tt (function_tt) is 23.72 MHz, the
+supply current at 3.3 V and 27 C is 3.51 mA at tt, and the power-down
+current at ff_hot is 0.126 uA (extracted, the same commit). The inductor's
+Q is negative at ff_hot, where the local loops lag most, and stays open.
+
+The local loops do not include the drawn inductor, so their phase margins
+are schematic figures, from the gm_loop and cmfb_loop benches at commits
+79b5660 and e1dbc43.
+
+=========================  =====  ======  ======  =======  =======  ======  ===========
+Row                        Unit   tt      ss_hot  ss_cold  ff_cold  ff_hot  Limit
+=========================  =====  ======  ======  =======  =======  ======  ===========
+Local loop phase margin    deg    66.5    69.5    63.5     65.4     73.7    at least 45
+CMFB phase margin          deg    58.2    61.4    60.6     55.2     56.0    at least 45
+=========================  =====  ======  ======  =======  =======  ======  ===========
 
 5. Noise
 ========

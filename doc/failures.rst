@@ -252,3 +252,20 @@ between them the extracted Q at tt was 89, and with 7.5 fF it is 47,
 because the coupling acts as a lead in the local loop. The layout with less
 coupling is kept, since it stays closer to the schematic, and the lead
 remains the schematic's lead capacitor.
+
+24. Rail starts on the extracted inductor
+=========================================
+
+With the extraction of fl_ind in both halves, cmfb_start found no solution
+at the first time point of either rail start, even with pair C left at its
+settled level. The start is a transient with uic from every node voltage
+that wrnodev wrote, and the MOS internal nodes, which wrnodev does not write
+and .ic cannot set, begin at 0 V. Finer steps, a larger gmin, a shunt on
+every node, higher precision of the written voltages and the removal of
+the extracted capacitors all failed the same way. A start from an operating
+point with the rail nodes forced by .ic ran cleanly, but it settles every
+other node around the held rail, and pair C then came back from VSS only
+after about 1.5 us (1052 mV at 1 us at tt). The filter benches therefore run
+fl_ind's schematic, whose wire loads are now those of the extraction, and
+the extracted response is recorded from separate runs. The slow return
+from VSS is listed as open.

@@ -4,7 +4,8 @@
 
 import pytest
 
-from bilateral_ladder.startbench import RAIL_NODES, STARTS, StartError, rail_ic, start_errors
+from bilateral_ladder.startbench import (RAIL_NODES, STARTS, StartError, extracted_members, rail_ic,
+                                        start_errors)
 
 VDD = 3.3
 
@@ -45,6 +46,54 @@ def test_only_rail_nodes_and_their_banks_move():
     assert lines[".ic v(xdut.xl2_p.xcap_p.p0a)"] == "-2.8e-10"
     assert lines[".ic v(xdut.vbn)"] == "1.0607"
     assert lines[".ic v(vdd)"] == "3.3"
+
+
+FLAT_FL_IND = """* fl_ind, extracted by Magic
+.subckt fl_ind a b t0 t1 t2 vcm vcmb vbn vbnc vbp vbpc pd pdb vdd vss
+X6 cp vss cap_cmim l=41.45u w=41.45u
+X7 cp net_70_355_n22_2 cap_cmim
++ l=18.4u w=18.4u
+X8 net_70_355_n22_2 t2 vss vss sg13_hv_nmos w=4u l=0.45u
+X9 cn xcap_n_p0a cap_cmim l=18.4u w=18.4u
+X10 cla sn cap_cmim l=14.5u w=14.5u
+C1 cp cn 2f
+.ends
+"""
+
+HIERARCHICAL_FL_IND = """.subckt fl_ind a b t0 t1 t2 vcm vcmb vbn vbnc vbp vbpc pd pdb vdd vss
+xcap_p cp vss t0 t1 t2 vss trim_cap cnom=6.97p cpar=0.21p
+.ends fl_ind
+"""
+
+
+def test_flat_banks_follow_their_pair_c_node():
+    members = extracted_members(FLAT_FL_IND)
+    assert members["xdut.xl2_p.net_70_355_n22_2"] == "xdut.xl2_p.cp"
+    assert members["xdut.xl2_n.x7.1"] == "xdut.xl2_n.cp"
+    assert members["xdut.xl2_p.x6.1"] == "xdut.xl2_p.cp"
+    assert members["xdut.xl2_p.x9.1"] == "xdut.xl2_p.cn"
+    assert members["xdut.xl2_p.xcap_n_p0a"] == "xdut.xl2_p.cn"
+    assert "xdut.xl2_p.vss" not in members
+    assert "xdut.xl2_p.x10.1" not in members
+    assert "xdut.xl2_p.sn" not in members
+
+
+def test_hierarchical_fl_ind_has_no_flat_banks():
+    assert extracted_members(HIERARCHICAL_FL_IND) == {}
+
+
+def test_netlist_without_fl_ind_fails():
+    with pytest.raises(StartError, match="fl_ind"):
+        extracted_members(".subckt gm_cell a b\n.ends\n")
+    with pytest.raises(StartError, match="no .ends"):
+        extracted_members(".subckt fl_ind a b\nX6 cp vss cap_cmim\n")
+
+
+def test_flat_bank_moves_by_its_own_offset():
+    text = settled(".ic v(xdut.xl2_p.x7.1) = 1.62\n.ic v(xdut.xl2_p.net_70_355_n22_2) = 1.58\n")
+    lines = dict(line.split(" = ") for line in rail_ic(text, members=extracted_members(FLAT_FL_IND)))
+    assert lines[".ic v(xdut.xl2_p.x7.1)"] == "{start_level + 0}"
+    assert lines[".ic v(xdut.xl2_p.net_70_355_n22_2)"] == "{start_level + -0.04}"
 
 
 def test_missing_rail_node_fails():
