@@ -45,7 +45,7 @@ corners: $(SETUP)
 
 # Takes hours: each block's shortest bench and the filter's ac, hd3, noise and
 # start-up benches at every crossing of the ranges.
-crossings: $(SETUP)
+crossings: $(SETUP) layout
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j $(JOBS) --out build/crossings \
 	    --corner $(shell echo $(CROSSING_CORNERS) | tr ' ' ',')
 
@@ -55,7 +55,7 @@ crossings: $(SETUP)
 CORNER ?= ss_hot
 SPLIT  := build/noise_split
 
-noise-split: $(SETUP)
+noise-split: $(SETUP) layout
 	signoff sim $(CROSSINGS) noise_split --corner $(CORNER) --out $(SPLIT)/$(CORNER)
 	$(PYTHON) -m bilateral_ladder.noisesplit $(SPLIT)/$(CORNER)/spec/noise_split/$(CORNER) \
 	    --corner $(CORNER) --out $(SPLIT)/split_$(CORNER).txt

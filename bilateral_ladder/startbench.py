@@ -1,11 +1,13 @@
 # ============================================================================
 # startbench.py    CMFB start-up of lpf_top from the rails and at power-on
 # ============================================================================
-# A transient operating point ignores .ic, so a start from chosen node
-# voltages must run with uic, and then every node that .ic does not name
-# starts at 0 V. The first ngspice run therefore writes every settled node
-# voltage (wrnodev), and the second starts from that file with only pair C
-# and the ladder nodes moved to a rail.
+# A transient operating point ignores .ic, and a start with uic begins the
+# devices' internal nodes, which no .ic can name, at 0 V, which left the
+# drawn inductor's extraction with no solution at the first time point. The
+# first ngspice run therefore writes every settled node voltage (wrnodev).
+# The second holds every written node at that level, with only pair C and
+# the ladder nodes moved to a rail, in a Newton operating point that solves
+# the internal nodes alone, and releases them at t = 0.
 
 import os
 import re
@@ -94,6 +96,9 @@ def settle_deck(header, netlist, folder):
         (BENCHES / "trim_search.ctl").read_text(),
         ".control",
         "echo trim_code = $trim_best",
+        "",
+        "* a plain transient operating point failed here at ff_cold",
+        "optran 1 1 1 2n 3u 0",
         "tran 1n 100n",
         f"wrnodev {folder}/settled.ic",
         "",
@@ -208,7 +213,9 @@ def rails_deck(header, netlist, code, vdd, ic_lines):
         f"alterparam code={code}",
     ]
     for start, level in (("vdd", vdd), ("vss", 0)):
-        lines += ["", f"alterparam start_level={level}", "reset", "tran 10p 1.05u 0 1n uic", *measure(start, "1u")]
+        # Newton and its stepping honour .ic; the transient fallback would not
+        lines += ["", f"alterparam start_level={level}", "reset", "optran 1 1 1 2n 3u 0",
+                  "tran 10p 1.05u 0 1n", *measure(start, "1u")]
     return "\n".join([*lines, ".endc", ".end"]) + "\n"
 
 

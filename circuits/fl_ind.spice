@@ -51,13 +51,4 @@ xhold_sw   a    hold b   vss sg13_hv_nmos  w=4u l=0.5u  as=1.36p ad=1.36p ps=8.6
 xhold_cp   a    hold cp  vss sg13_hv_nmos  w=2u l=0.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xhold_cn   a    hold cn  vss sg13_hv_nmos  w=2u l=0.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ----------------------------------------------------------------------------
-* Wire loads, from the drawn inductor's extraction
-* ----------------------------------------------------------------------------
-cwire_a     a       vss  48f
-cwire_b     b       vss  38f
-cwire_cp    cp      vss  57f
-cwire_cn    cn      vss  57f
-cwire_cmfb  vcmfb_a vss  10f
-cwire_hold  hold    vss  10f
 .ends fl_ind

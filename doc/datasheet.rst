@@ -96,8 +96,10 @@ power-on, when the supply ramps up with PD low. The output tone is within
 The figures below are extracted: every filter bench ran the drawn
 inductor's extraction in both halves, with schematic netlists of the other
 blocks. They were made by ``signoff sim signoff/ladder.toml BENCH --corner
-CORNER``, one bench and corner per run, at commit 68b7ffe. Each response
-figure is at the trim code that the 27 C search picked for that process.
+CORNER``, one bench and corner per run, at commit 68b7ffe, and the
+common-mode start at commit @CSC@ after the start bench was mended. Each
+response figure is at the trim code that the 27 C search picked for that
+process.
 
 ====================================  =====  ======  ======  =======  =======  ======  ============
 Row                                   Unit   tt      ss_hot  ss_cold  ff_cold  ff_hot  Limit
@@ -147,7 +149,46 @@ CMFB phase margin          deg    58.2    61.4    60.6     55.2     56.0    at l
 5. Noise
 ========
 
-@NOISE@
+The worst corner for noise is ss_hot. ``make noise-split CORNER=ss_hot``
+integrates each device's noise from 1 to 20 MHz, refers it to the input
+with the 1 MHz gain and groups it by block. The following table gives the
+blocks, from the run at commit 8c6b69e (schematic, 182.05 uVrms in all) and
+from the run with the drawn inductor's extraction at commit 68b7ffe
+(181.17 uVrms in all). Each line but lpf_top's is one of two equal
+halves.
+
+=============================  ============  ==========  ==========
+Block                          Cell          Schematic   Extracted
+=============================  ============  ==========  ==========
+xdut.xl2_p.xcell_b             gm_cell       86.6 uV     117.0 uV
+xdut.xl2_p.xcell_a             gm_cell       79.7 uV     (with B)
+xdut (RS, RL, vcm divider)     lpf_top       59.4 uV     59.4 uV
+xdut.xbuf_p                    sf_buf        30.5 uV     30.5 uV
+xdut.xl2_p.xcmfb               cmfb_amp      1.2 uV      (with B)
+=============================  ============  ==========  ==========
+
+In the extracted run the whole inductor is one block, so its 117.0 uVrms
+holds cells A and B and the CMFB. The largest single devices in the
+schematic run are the following (uVrms at the input, each one of a pair).
+
+==================================  ============  =====
+Device                              Kind          uVrms
+==================================  ============  =====
+xdut.xrl (RL)                       rppd          41.9
+xdut.xl2_p.xcell_a.xcell.xrg        rppd          41.6
+xdut.xrs_p (RS)                     rppd          29.8
+xdut.xl2_p.xcell_b.xcell.xfn.xm3    sg13_hv_pmos  28.9
+xdut.xl2_p.xcell_b.xcell.xfp.xm3    sg13_hv_pmos  28.2
+xdut.xl2_p.xcell_b.xcell.xfn.xm2    sg13_hv_pmos  28.1
+xdut.xl2_p.xcell_b.xcell.xfp.xm2    sg13_hv_pmos  27.7
+xdut.xl2_p.xcell_a.xcell.xfp.xm1    sg13_hv_nmos  27.0
+xdut.xbuf_p.xfol                    sg13_hv_nmos  26.5
+xdut.xl2_p.xcell_b.xcell.xrg        rppd          24.4
+==================================  ============  =====
+
+Cell B's M2 and M3 and cell A's degeneration resistor lead, because cell
+B's common-mode output noise reaches both ladder nodes of its half. The
+terminations are set by the ladder and cannot be reduced.
 
 6. Crossings
 ============

@@ -258,14 +258,14 @@ remains the schematic's lead capacitor.
 
 With the extraction of fl_ind in both halves, cmfb_start found no solution
 at the first time point of either rail start, even with pair C left at its
-settled level. The start is a transient with uic from every node voltage
-that wrnodev wrote, and the MOS internal nodes, which wrnodev does not write
-and .ic cannot set, begin at 0 V. Finer steps, a larger gmin, a shunt on
-every node, higher precision of the written voltages and the removal of
-the extracted capacitors all failed the same way. A start from an operating
-point with the rail nodes forced by .ic ran cleanly, but it settles every
-other node around the held rail, and pair C then came back from VSS only
-after about 1.5 us (1052 mV at 1 us at tt). The filter benches therefore run
-fl_ind's schematic, whose wire loads are now those of the extraction, and
-the extracted response is recorded from separate runs. The slow return
-from VSS is listed as open.
+settled level, and on the schematic the same start failed at ff_hot once the
+wire loads changed. The start was a transient with uic from every node
+voltage that wrnodev wrote, and the MOS internal nodes, which wrnodev does
+not write and .ic cannot set, began at 0 V. Finer steps, a larger gmin, a
+shunt on every node, more digits in the written voltages and the removal of
+the extracted capacitors all failed the same way. The start now holds every
+written node at its level, with pair C and the ladder nodes at the rail, in
+a Newton operating point, which solves the internal nodes alone, and the
+transient releases them at t = 0. The settling run before it takes its
+operating point the same way, because the transient operating point failed
+there at ff_cold.
