@@ -14,6 +14,7 @@ import sys
 from pathlib import Path
 
 from . import response
+from .fixture import fixture
 from .tables import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,13 +27,7 @@ def deck(header, netlist, folder):
     search = (BENCHES / "trim_search.ctl").read_text()
     return "\n".join([
         "* ac bench of lpf_top",
-        f'.include "{netlist}"',
-        f'.include "{BENCHES}/filter_fixture.inc"',
-        "vin_p in_p_src 0 dc {vincm} ac 0.5",
-        "vin_n in_n_src 0 dc {vincm} ac 0.5 180",
-        "vpd pd_drive 0 0",
-        # last, so that a corner's own vincm overrides the fixture's
-        f'.include "{header}"',
+        *fixture(header, netlist),
         search,
         ".control",
         "set wr_singlescale",

@@ -15,6 +15,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .fixture import fixture
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 ERRORS = re.compile(r"^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted", re.M)
@@ -56,18 +58,6 @@ class StartError(RuntimeError):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-
-def fixture(header, netlist):
-    # the header goes last, so that a corner's own vincm overrides the fixture's
-    return [
-        f'.include "{netlist}"',
-        f'.include "{BENCHES}/filter_fixture.inc"',
-        "vin_p in_p_src 0 dc {vincm} ac 0.5",
-        "vin_n in_n_src 0 dc {vincm} ac 0.5 180",
-        "vpd pd_drive 0 0",
-        f'.include "{header}"',
-    ]
-
 
 def measure(start, at):
     """Control lines that print pair C's error at time at, and the start levels."""

@@ -289,7 +289,7 @@ The wiring of pair C is in the drawn capacitor's cpar (0.21 pF in all).
 =========================  =========  ========
 Net                        Extracted  Estimate
 =========================  =========  ========
-cp, cn (wiring only)       57 fF      50 fF
+cp, cn (wiring only)       57 fF      25 fF
 x (M1 drain, M2/M3 gates)  34 fF      3 fF
 s (source of M1)           48 fF      5 fF
 vcg                        85 fF      5 fF

@@ -44,28 +44,33 @@ The blocks are hand-written SPICE subcircuits in `circuits/`.
 ## 2. Results at tt
 
 The figures below are at tt (27 C, 3.3 V) and at the trim code that the 27 C
-search picked (code 3). They come from schematic netlists, made by
-`signoff run signoff/ladder.toml` at the commit that carries this table. The
-datasheet in doc/ gives every corner.
+search picked (code 3). The filter figures are extracted: they come from
+the drawn inductor's extraction in both halves, made by `signoff sim
+signoff/ladder.toml BENCH --corner tt` at commit 68b7ffe (the common-mode
+start at commit 55df08b). The loop margins are schematic figures, because
+their benches do not include the drawn inductor. The datasheet in doc/
+gives every corner, the mismatch spread and the crossings.
 
 | Row | Limit | tt | Status |
 |---|---|---|---|
-| -3 dB frequency | 21.6 to 26.4 MHz | 24.16 MHz | met, schematic |
-| Passband ripple to 18 MHz | at most 0.6 dB | 0.207 dB | met, schematic |
-| Attenuation at 40 MHz | at least 17 dB | 27.3 dB | met, schematic |
-| Gain at 1 MHz | at least -10 dB | -7.59 dB | met, schematic |
-| HD3, 5 MHz, 300 mVpp | at most -40 dBc | -105 dBc | met, schematic |
-| Input-referred noise, 1 to 20 MHz | at most 200 uVrms | 217 uVrms | missed, schematic |
-| Wake error 1.5 us after PD falls | at most 0.5 dB | below 0.001 dB | met, schematic |
-| Supply current at 3.3 V, 27 C | at most 6.5 mA | 4.63 mA | met, schematic |
-| Local loop phase margin | at least 45 deg | 60.6 deg | met, schematic |
-| CMFB phase margin | at least 45 deg | 60.7 deg | met, schematic |
-| CMFB common-mode error 1 us after PD | at most 20 mV | 9.4 mV | met, schematic |
-| Inductance against C/Gm^2 at 5 MHz | at most 5% | 2.43% | met, schematic |
+| -3 dB frequency | 21.6 to 26.4 MHz | 23.72 MHz | met, extracted |
+| Passband ripple to 18 MHz | at most 0.6 dB | 0.250 dB | met, extracted |
+| Attenuation at 40 MHz | at least 17 dB | 26.43 dB | met, extracted |
+| Gain at 1 MHz | at least -10 dB | -7.52 dB | met, extracted |
+| HD3, 5 MHz, 300 mVpp | at most -40 dBc | -77.5 dBc | met, extracted |
+| Input-referred noise, 1 to 20 MHz | at most 200 uVrms | 147.8 uVrms | met, extracted |
+| Wake error 1.5 us after PD falls | at most 0.5 dB | below 0.001 dB | met, extracted |
+| Supply current at 3.3 V, 27 C | at most 6.5 mA | 3.51 mA | met, extracted |
+| Local loop phase margin | at least 45 deg | 66.5 deg | met, schematic |
+| CMFB phase margin | at least 45 deg | 58.2 deg | met, schematic |
+| CMFB common-mode error 1 us after enable | at most 20 mV | 2.79 mV | met, extracted |
+| Inductance against C/Gm^2 at 5 MHz | at most 5% | 3.51% | met, extracted |
 | Model -3 dB frequency against the transistors | at most 3% | not built | open |
 
-The last sign-off run ended SIGNOFF OPEN: every failed item is on the pending
-list.
+Every other corner meets the same rows, with the worst noise 181.2 uVrms at
+ss_hot and the worst ripple 0.453 dB at ss_cold (0.565 dB over ten mismatch
+samples). The inductor's Q at 18 MHz is negative at ff_hot, which stays
+open with the other items of `signoff/pending`.
 
 ## 3. Tools
 
