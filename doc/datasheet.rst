@@ -226,10 +226,12 @@ Every row of the specification is met at every crossing, with Q at code 3
 given for reference. The CMFB common-mode error 1 us after enable is 1.6 to
 13.6 mV at twelve crossings, the worst being the power-on start at
 ss_cold_bcs. At ff_hot_wcs, ff_hot_cm1v5 and ff_hot_cm1v8 the start from VSS
-found no transient solution at its first time point, so the row was not
-measured there. That case is listed as open. A lone gm_cell's Gm moves
-0.2% between 1.5 and 1.8 V of input common mode at tt, against 1.1% before
-the output sinks took a fixed cascode bias.
+of that run found no solution at its first time point. After the start
+bench was mended (commit 55df08b) ``signoff sim
+crossings/ladder.crossings.toml cmfb_start`` gave 5.78, 0.83 and 3.29 mV
+there, with the drawn inductor's extraction. A lone gm_cell's Gm moves 0.2%
+between 1.5 and 1.8 V of input common mode at tt, against 1.1% before the
+output sinks took a fixed cascode bias.
 
 7. Blocks
 =========
@@ -312,7 +314,6 @@ the pending list with their figures.
   nets, which the lone-cell benches still use.
 * The vbp line settles after the tail line.
 * A lone gm_cell's HD3 misses the architecture's -60 dBc at four corners.
-* The start from VSS was not measured at three ff_hot crossings.
 * bias_gen's vdd/2 divider still draws 3.3 uA and feeds nothing.
 * signoff's results table labels the response rows schematic although they
   run the extracted inductor.
