@@ -97,7 +97,7 @@ The figures below are extracted: every filter bench ran the drawn
 inductor's extraction in both halves, with schematic netlists of the other
 blocks. They were made by ``signoff sim signoff/ladder.toml BENCH --corner
 CORNER``, one bench and corner per run, at commit 68b7ffe, and the
-common-mode start at commit @CSC@ after the start bench was mended. Each
+common-mode start at commit f39375d after the start bench was mended. Each
 response figure is at the trim code that the 27 C search picked for that
 process.
 
@@ -112,7 +112,7 @@ Gain at 1 MHz                         dB     -7.52   -7.66   -7.53    -7.44    -
 HD3, 5 MHz, 300 mVpp                  dBc    -77.5   -72.8   -83.5    -78.0    -63.7   at most -40
 Input-referred noise, 1 to 20 MHz     uVrms  147.8   181.2   133.2    121.2    169.4   at most 200
 Wake error at 1.5 us                  dB     <0.001  <0.001  <0.001   <0.001   <0.001  at most 0.5
-CMFB common-mode error 1 us after PD  mV     @CM@
+CMFB common-mode error 1 us after PD  mV     2.79    3.11    6.73     2.42     2.16    at most 20
 Inductance against C/Gm^2 at 5 MHz    %      3.51    3.30    3.25     3.84     4.03    at most 5
 Inductor Q at 18 MHz, code 3                 46.5    56.8    17.2     75.2     -29.2
 ====================================  =====  ======  ======  =======  =======  ======  ============
@@ -136,8 +136,8 @@ current at ff_hot is 0.126 uA (extracted, the same commit). The inductor's
 Q is negative at ff_hot, where the local loops lag most, and stays open.
 
 The local loops do not include the drawn inductor, so their phase margins
-are schematic figures, from the gm_loop and cmfb_loop benches at commits
-79b5660 and e1dbc43.
+are schematic figures, from the gm_loop bench at commits b75b001 (tt) and
+4b56b29 (the other corners) and the cmfb_loop bench at commit 8ad6cab.
 
 =========================  =====  ======  ======  =======  =======  ======  ===========
 Row                        Unit   tt      ss_hot  ss_cold  ff_cold  ff_hot  Limit
@@ -237,7 +237,7 @@ output sinks took a fixed cascode bias.
 =========
 
 The block figures below were made by ``signoff sim signoff/ladder.toml
-BLOCK --corner CORNER``, one block and corner per run, at commit e1dbc43, on
+BLOCK --corner CORNER``, one block and corner per run, at commit a8562a1, on
 schematic netlists. The gm_cell figures are those of a lone cell with its
 inputs driven through 1 kohm and its outputs held at 1.65 V, and its local
 loop is measured by the gm_loop bench.

@@ -47,7 +47,7 @@ The figures below are at tt (27 C, 3.3 V) and at the trim code that the 27 C
 search picked (code 3). The filter figures are extracted: they come from
 the drawn inductor's extraction in both halves, made by `signoff sim
 signoff/ladder.toml BENCH --corner tt` at commit 68b7ffe (the common-mode
-start at commit 55df08b). The loop margins are schematic figures, because
+start at commit f39375d). The loop margins are schematic figures, because
 their benches do not include the drawn inductor. The datasheet in doc/
 gives every corner, the mismatch spread and the crossings.
 
