@@ -9,17 +9,13 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from . import response
-from .fixture import fixture
+from .fixture import BENCHES, BenchError, fixture, run_deck
 from .tables import read_table
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
-ERRORS = re.compile(r"^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted", re.M)
 CODE = re.compile(r"^trim_code = (\S+)$", re.M)
 
 
@@ -44,13 +40,12 @@ def deck(header, netlist, folder):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     (folder / "response.txt").unlink(missing_ok=True)
-    (folder / "ac.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder))
-
-    done = subprocess.run(["ngspice", "-b", str(folder / "ac.sp")], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "ac.log").write_text(log)
-    code = CODE.search(done.stdout)
-    if done.returncode != 0 or ERRORS.search(log) or not code:
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
+    try:
+        code = CODE.search(run_deck(folder, "ac", text))
+    except BenchError as error:
+        sys.exit(str(error))
+    if not code:
         sys.exit(f"ngspice failed; see {folder / 'ac.log'}")
 
     table = read_table(folder / "response.txt", ["frequency", "gain"])

@@ -1,10 +1,17 @@
 # ============================================================================
-# fixture.py    filter fixture lines shared by the command benches
+# fixture.py    filter fixture and ngspice run of the command benches
 # ============================================================================
 
+import re
+import subprocess
 from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
+ERRORS = re.compile(r"^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 def fixture(header, netlist):
@@ -17,3 +24,18 @@ def fixture(header, netlist):
         "vpd pd_drive 0 0",
         f'.include "{header}"',
     ]
+
+
+def run_deck(folder, name, text):
+    """Write name.sp in folder, run it there and keep its log in name.log.
+
+    Returns ngspice's standard output. A non-zero exit or an error line in
+    the log raises BenchError.
+    """
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERRORS.search(log):
+        raise BenchError(f"ngspice failed; see {folder / name}.log")
+    return done.stdout

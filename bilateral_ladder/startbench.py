@@ -11,15 +11,11 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from .fixture import fixture
+from .fixture import BENCHES, BenchError, fixture, run_deck
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
-ERRORS = re.compile(r"^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted", re.M)
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 RAIL_NODES = (
@@ -51,7 +47,7 @@ PAIR_C = ("cp", "cn")
 START_TOLERANCE_V = 0.1
 
 
-class StartError(RuntimeError):
+class StartError(BenchError):
     pass
 
 
@@ -214,13 +210,7 @@ def rails_deck(header, netlist, code, vdd, ic_lines):
 # ----------------------------------------------------------------------------
 
 def run_ngspice(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERRORS.search(log):
-        raise StartError(f"ngspice failed; see {folder / name}.log")
-    return {name: float(value) for name, value in FIGURE.findall(done.stdout)}
+    return {name: float(value) for name, value in FIGURE.findall(run_deck(folder, name, text))}
 
 
 def start_errors(figures, vdd):
@@ -262,7 +252,7 @@ def main():
         ic_lines = rail_ic((folder / "settled.ic").read_text(), members=members)
         figures.update(run_ngspice(folder, "rails", rails_deck(header, netlist, code, vdd, ic_lines)))
         errors, offset = start_errors(figures, vdd)
-    except StartError as error:
+    except BenchError as error:
         sys.exit(str(error))
 
     print(f"trim_code = {code}")
