@@ -16,7 +16,7 @@ CROSSING_BENCHES := gm_cell bias_gen trim_cap sf_buf ctrl gm_loop cmfb_loop port
 CROSSING_CORNERS := ff_hot_3v0 ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs \
                     $(foreach corner,$(CORNERS),$(corner)_cm1v5 $(corner)_cm1v8)
 
-.PHONY: all check test signoff corners crossings noise-split layout layout-rules plot clean
+.PHONY: all check test signoff corners crossings noise-split model-runs layout layout-rules plot clean
 
 # ----------------------------------------------------------------------------
 # Main job: every bench at tt, then the results table
@@ -59,6 +59,15 @@ noise-split: $(SETUP) layout
 	signoff sim $(CROSSINGS) noise_split --corner $(CORNER) --out $(SPLIT)/$(CORNER)
 	$(PYTHON) -m bilateral_ladder.noisesplit $(SPLIT)/$(CORNER)/spec/noise_split/$(CORNER) \
 	    --corner $(CORNER) --out $(SPLIT)/split_$(CORNER).txt
+
+# The model bench at every corner. Each run folder keeps the model's
+# parameters (model_trimmed.json, model_full.json) and both responses of the
+# transistors, for the mismatch, spectra and plot targets.
+MODEL_RUNS := build/model
+
+model-runs: $(SETUP) layout
+	signoff sim $(CONFIG) model -j $(JOBS) --out $(MODEL_RUNS) \
+	    --corner $(shell echo $(CORNERS) | tr ' ' ',')
 
 # ----------------------------------------------------------------------------
 # Drawn floating inductor

@@ -53,6 +53,13 @@ optran 0 0 0 2n 3u 0
 ac lin 1 1meg 1meg
 let gm_us = 1e6*mag(i(vmp)-i(vmn))/mag(2*(v(inp)-v(inn)))
 print gm_us
+* Gm over the band, for the model's fit of the local loop's lead and lag
+ac dec 20 1meg 60meg
+let gm_re = real((i(vmp)-i(vmn))/(2*(v(inp)-v(inn))))
+let gm_im = imag((i(vmp)-i(vmn))/(2*(v(inp)-v(inn))))
+set wr_singlescale
+set wr_vecnames
+wrdata gm_sweep.txt gm_re gm_im
 ac lin 1 5meg 5meg
 let cin_ff = 1e15*imag((v(ip)-v(inp))/1e3/v(inp))/(2*pi*5e6)
 print cin_ff
@@ -89,6 +96,10 @@ let a3c = mean(iout*cos(2*pi*15e6*t))
 let a3s = mean(iout*sin(2*pi*15e6*t))
 let hd3_dbc = 10*log10((a3c^2+a3s^2)/(a1c^2+a1s^2))
 print hd3_dbc
+* sign of c3 in i = Gm (v + c3 v^3), from the phase of H3 against H1 cubed
+let cubic = a3c*(a1c^3 - 3*a1c*a1s^2) + a3s*(3*a1c^2*a1s - a1s^3)
+let cubic_sign = cubic/abs(cubic)
+print cubic_sign
 let idd_ma = -1e3*mean(i(vddc)[0,nwin-1])
 print idd_ma
 .endc

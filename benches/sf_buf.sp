@@ -20,7 +20,7 @@ xrbias sbias 0 0 rppd w=1u l=19u
 * ----------------------------------------------------------------------------
 .param vincm = 1.65
 vin    src 0 dc {vincm} ac 1 sin({vincm} 40m 5meg)
-rsrc   src in 1k
+rsrc   src in 1k noisy=0
 xdut   in out vbsf 0 vdd 0 sf_buf
 cadc   out 0 2p
 
@@ -33,6 +33,12 @@ cadcpd outpd 0 2p
 
 .control
 set num_threads=1
+
+* input-referred noise at 5 MHz, the source resistor silent
+noise v(out) vin lin 1 5meg 5meg
+let noise_in_nv = 1e9*inoise_spectrum
+echo noise_in_nv = $&noise_in_nv
+
 save in out src i(vdd) i(vddpd) i(vin)
 
 * tone, 5 MHz, 80 mVpp
@@ -51,6 +57,10 @@ let hd3 = 20*log10(sqrt(c3*c3 + s3*s3)/sqrt(c1*c1 + s1*s1))
 let idd = -mean(i(vdd)*window)/share*1e6
 let iddpd = -mean(i(vddpd)*window)/share*1e6
 echo hd3_dbc = $&hd3
+* sign of c3 in v = g (x + c3 x^3), from the phase of H3 against H1 cubed
+let cubic = c3*(c1^3 - 3*c1*s1^2) + s3*(3*c1^2*s1 - s1^3)
+let cubic_sign = cubic/abs(cubic)
+echo cubic_sign = $&cubic_sign
 echo idd_ua = $&idd
 echo idd_pd_ua = $&iddpd
 echo out_v = $&dc
@@ -71,6 +81,7 @@ let cin_ff = cin_1m*1e15
 echo gain_db = $&gain_db
 echo f3db_mhz = $&f3db_mhz
 echo cin_ff = $&cin_ff
+
 .endc
 
 .end

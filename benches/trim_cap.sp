@@ -31,6 +31,20 @@ rsg   srcg topg 50
 xcg   topg 0 tg0 tg1 tg2 0 trim_cap cnom=6.97p cpar=0
 
 * ----------------------------------------------------------------------------
+* Each grounded bank as the filter uses it, with its cpar
+* ----------------------------------------------------------------------------
+* C1 and C3 in lpf_top, CL in fl_ind. They share the grounded bank's lines.
+vs1   src1 0 dc 1.65 ac 1
+rs1   src1 top1 50
+xc1   top1 0 tg0 tg1 tg2 0 trim_cap cnom=3.70p cpar=0.18p
+vs3   src3 0 dc 1.65 ac 1
+rs3   src3 top3 50
+xc3   top3 0 tg0 tg1 tg2 0 trim_cap cnom=3.70p cpar=0.33p
+vsl   srcl 0 dc 1.65 ac 1
+rsl   srcl topl 50
+xcl   topl 0 tg0 tg1 tg2 0 trim_cap cnom=6.97p cpar=0.21p
+
+* ----------------------------------------------------------------------------
 * Floating use, as C2 between N1 and N2
 * ----------------------------------------------------------------------------
 vsf   srcf 0 dc 1.65 ac 1
@@ -64,12 +78,19 @@ foreach code 0 1 2 3 4 5 6 7
   let ys = (v(srcf) - v(topf))/50/v(topf) - yb
   let cg = imag(yg)/(2*pi*10e6)*1e12
   let cf = imag(yb)/(2*pi*10e6)*1e12
+  * off-unit residual to vss, on N1, and on-switch channel and junctions, on N2
   let shunt = imag(ys)/(2*pi*10e6)*1e15
   let shuntbot = imag((v(srcr) - v(botr))/50/v(botr) - yb)/(2*pi*10e6)*1e15
+  let c1 = imag((v(src1) - v(top1))/50/v(top1))/(2*pi*10e6)*1e12
+  let c3 = imag((v(src3) - v(top3))/50/v(top3))/(2*pi*10e6)*1e12
+  let cl = imag((v(srcl) - v(topl))/50/v(topl))/(2*pi*10e6)*1e12
   echo c_ground_code{$code}_pf = $&cg
   echo c_float_code{$code}_pf = $&cf
-  set shunt{$code} = "$&shunt"
-  set shuntbot{$code} = "$&shuntbot"
+  echo c1_code{$code}_pf = $&c1
+  echo c3_code{$code}_pf = $&c3
+  echo cl_code{$code}_pf = $&cl
+  echo c_float_shunt_code{$code}_ff = $&shunt
+  echo c_float_n2_code{$code}_ff = $&shuntbot
   ac lin 1 18meg 18meg
   let yg = (v(srcg) - v(topg))/50/v(topg)
   let yb = i(vbot)/v(topf)
@@ -82,15 +103,6 @@ foreach code 0 1 2 3 4 5 6 7
   set ref{$code} = "$&ref"
   set imf{$code} = "$&imf"
 end
-
-* off-unit residual to vss in floating use, which lands on N1
-echo c_float_shunt_code0_ff = $shunt0
-echo c_float_shunt_code3_ff = $shunt3
-
-* on-switch channel and junctions to vss in floating use, which land on N2
-echo c_float_n2_code0_ff = $shuntbot0
-echo c_float_n2_code3_ff = $shuntbot3
-echo c_float_n2_code7_ff = $shuntbot7
 
 * unit Q and R_on x C_unit at 18 MHz, each single-bit code less code 0
 let qmin = 1e6
