@@ -144,14 +144,15 @@ def _need(figures, bench, name):
 def lead_and_lag(frequency, gm_re, gm_im):
     """Time constants tz, tp of G(s) = G0 (1 + s tz)/(1 + s tp), least squares."""
     gm = np.asarray(gm_re) + 1j * np.asarray(gm_im)
-    ratio = gm / gm[0]
+    gm = gm / abs(gm[0])
     s = 2j * np.pi * np.asarray(frequency)
-    # s tz - ratio s tp = ratio - 1
-    columns = np.stack([s, -ratio * s], axis=1)
+
+    # G0 + s G0 tz - s G tp = G, with G0 real
+    columns = np.stack([np.ones_like(s), s, -gm * s], axis=1)
     rows = np.concatenate([columns.real, columns.imag])
-    target = np.concatenate([(ratio - 1).real, (ratio - 1).imag])
-    (zero, pole), *_ = np.linalg.lstsq(rows, target, rcond=None)
-    return float(zero), float(pole)
+    target = np.concatenate([gm.real, gm.imag])
+    (low, lead, pole), *_ = np.linalg.lstsq(rows, target, rcond=None)
+    return float(lead / low), float(pole)
 
 
 def parameters(figures, wires, code, temp_c):
