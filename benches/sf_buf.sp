@@ -4,16 +4,21 @@ sf_buf bench: gain, bandwidth, input capacitance, HD3, supply current
 * ============================================================================
 
 .include ../circuits/sf_buf.spice
+.include ../circuits/bias_gen.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
+* vbsf comes through bias_gen's filter, as in the filter, so that the noise
+* figure is the follower's own. bias_gen has its own supply.
 vdd    vdd 0 {vdd}
 vddpd  vddpd 0 {vdd}
 vpd    pdhigh 0 {vdd}
-ibias  vdd vbsf 20u
-xnbias vbsf vbsf sbias 0 sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrbias sbias 0 0 rppd w=1u l=19u
+vbench bench_vdd 0 {vdd}
+ibias  bench_vdd ibias 20u
+rbias  bench_vdd ibias 10meg
+vpdon  pdon 0 0
+xbias  ibias pdon vbn vbnc vbp vbpc vcmb vbsf vcm bench_vdd 0 bias_gen
 
 * ----------------------------------------------------------------------------
 * Follower under test, from a ladder-like 1 kOhm source

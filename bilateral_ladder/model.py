@@ -26,7 +26,8 @@ BOLTZMANN = 1.380649e-23
 HALVES = ("p", "n")
 NODES = ("n1p", "n1n", "n2p", "n2n", "cpp", "cnp", "cpn", "cnn")
 INDEX = {name: number for number, name in enumerate(NODES)}
-CELL_KEYS = ("gm_s", "zero_s", "pole_s", "gout_s", "cin_f", "cout_f", "cubic_per_v2", "noise_a_rthz")
+CELL_KEYS = ("gm_s", "zero_s", "pole_s", "gout_s", "cin_f", "cout_f", "cubic_per_v2", "noise_a_rthz",
+             "noise_differential_a_rthz")
 FOLLOWER_KEYS = ("gain", "pole_hz", "cin_f", "cubic_per_v2", "noise_v_rthz")
 TERMINATION_KEYS = ("rsource_ohm", "rs_ohm", "rs_end_f", "rl_ohm", "rl_end_f")
 NODE_KEYS = ("n1_f", "n2_f", "pair_c_f", "n1_n2_f")
@@ -292,9 +293,13 @@ def noise(board, start_hz=1e6, stop_hz=20e6, points=1901):
     for half, n1, n2, cp, cn in _halves():
         source = terms["rsource_ohm"] + instances[f"rs_{half}"]["ohm"]
         densities[f"rs_{half}"] = kt4 / source * abs(to_output[:, n1]) ** 2
-        for cell, outputs in ((f"a_{half}", (cp, cn)), (f"b_{half}", (n1, n2))):
-            current = instances[cell]["noise_a_rthz"] ** 2
-            densities[cell] = sum(current * abs(to_output[:, node]) ** 2 for node in outputs)
+        # each output carries a differential share (opposite at the two
+        # outputs) and the rest in common, the two uncorrelated
+        for cell, (plus, minus) in ((f"a_{half}", (cp, cn)), (f"b_{half}", (n2, n1))):
+            differential = instances[cell]["noise_differential_a_rthz"] ** 2
+            common = max(instances[cell]["noise_a_rthz"] ** 2 - differential, 0.0)
+            densities[cell] = (differential * abs(to_output[:, plus] - to_output[:, minus]) ** 2
+                               + common * abs(to_output[:, plus] + to_output[:, minus]) ** 2)
         follower = instances[f"follower_{half}"]
         densities[f"follower_{half}"] = follower["noise_v_rthz"] ** 2 * abs(follower_gain(follower, s)) ** 2
     across = to_output[:, INDEX["n2p"]] - to_output[:, INDEX["n2n"]]

@@ -190,6 +190,7 @@ def parameters(figures, wires, code, temp_c):
             "cubic_per_v2": model.cubic_coefficient(get("gm_cell", "hd3_dbc"), GM_TONE_PEAK,
                                                     get("gm_cell", "cubic_sign")),
             "noise_a_rthz": get("gm_cell", "out_noise_pa") * 1e-12,
+            "noise_differential_a_rthz": get("gm_cell", "gm_us") * 1e-6 * get("gm_cell", "in_noise_nv") * 1e-9,
         },
         "follower": {
             "gain": 10 ** (get("sf_buf", "gain_db") / 20),

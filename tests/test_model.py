@@ -91,6 +91,17 @@ def test_terminations_alone_give_the_doubly_terminated_noise(ideal):
     assert 1e6 * noise["input_rms"] == pytest.approx(50, rel=0.1)
 
 
+def test_differential_cell_noise_of_cell_b_cancels_in_the_passband(ideal):
+    # cell B's outputs sit at both ends of the inductor, which the passband shorts
+    noisy = copy.deepcopy(ideal)
+    noisy["gm_cell"]["noise_a_rthz"] = 4e-12
+    noisy["gm_cell"]["noise_differential_a_rthz"] = 4e-12
+    differential = model.noise(model.die(noisy))
+    noisy["gm_cell"]["noise_differential_a_rthz"] = 0.0
+    common = model.noise(model.die(noisy))
+    assert differential["share_rms"]["b_p"] < 0.5 * common["share_rms"]["b_p"]
+
+
 def test_cell_noise_share_follows_its_density(ideal):
     noisy = copy.deepcopy(ideal)
     noisy["gm_cell"]["noise_a_rthz"] = 4e-12

@@ -53,7 +53,7 @@ def block_figures():
     gm = 500e-6 * (1 + 2j * np.pi * frequency * 1e-9) / (1 + 2j * np.pi * frequency * 2e-9)
     return {
         "gm_cell": {"gm_us": 500.0, "cin_ff": 50.0, "rout_kohm": 4000.0, "cout_ff": 34.0,
-                    "out_noise_pa": 7.0, "hd3_dbc": -60.0, "cubic_sign": -1.0},
+                    "out_noise_pa": 7.0, "in_noise_nv": 12.0, "hd3_dbc": -60.0, "cubic_sign": -1.0},
         "trim_cap": trim,
         "sf_buf": {"gain_db": -1.5, "f3db_mhz": 340.0, "cin_ff": 49.0, "hd3_dbc": -100.0,
                    "cubic_sign": 1.0, "noise_in_nv": 6.0},
@@ -125,6 +125,7 @@ def test_parameters_carry_units_and_signs():
     chosen = modelbench.parameters(block_figures(), wires, 3, 27.0)
     assert chosen["gm_cell"]["gm_s"] == pytest.approx(500e-6)
     assert chosen["gm_cell"]["gout_s"] == pytest.approx(1 / 4e6)
+    assert chosen["gm_cell"]["noise_differential_a_rthz"] == pytest.approx(500e-6 * 12e-9)
     assert chosen["gm_cell"]["cubic_per_v2"] < 0 < chosen["follower"]["cubic_per_v2"]
     assert chosen["follower"]["gain"] == pytest.approx(10 ** (-1.5 / 20))
     assert chosen["banks"]["c1"]["c_f"][3] == pytest.approx(3.5e-12 * (0.780 + 0.2199))
