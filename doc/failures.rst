@@ -269,3 +269,17 @@ a Newton operating point, which solves the internal nodes alone, and the
 transient releases them at t = 0. The settling run before it takes its
 operating point the same way, because the transient operating point failed
 there at ff_cold.
+
+25. Model noise from the block benches
+======================================
+
+The first model gave 171.5 uVrms at tt against the transistors' 147.8
+uVrms. Two causes were found. The sf_buf bench biased its sink from a plain
+diode, whose noise reached the sink gate unfiltered, so the follower showed
+6.16 nV/rtHz against 3.33 nV/rtHz with bias_gen's filtered vbsf. The model
+also took the two outputs of each gm_cell as uncorrelated, although most of
+a cell's noise is differential, and cell B's differential noise is shorted
+by the inductor in the passband. The sf_buf bench now takes its bias from
+bias_gen, and the model splits each cell's output noise into its
+differential part (Gm times the input-referred density) and the common
+rest. The model then gives 155.7 uVrms at tt (model bench at commit b3c7c58).
