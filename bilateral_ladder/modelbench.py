@@ -12,6 +12,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -247,12 +248,17 @@ def transistor_response(folder, name):
 # Bench
 # ----------------------------------------------------------------------------
 def compare(folder, header, netlist, temp_c):
-    figures = run_blocks(folder, header, netlist)
-    wires = wiring(Path(netlist).read_text(), (CIRCUITS / "lpf_top.spice").read_text())
-
     for name in ("response_trimmed.txt", "response_full.txt"):
         (folder / name).unlink(missing_ok=True)
-    code = CODE.search(run_deck(folder, "filter", filter_deck(header, netlist, folder)))
+
+    # the filter's runs take twice as long as the blocks', so both go at once
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        filter_run = pool.submit(run_deck, folder, "filter", filter_deck(header, netlist, folder))
+        block_runs = pool.submit(run_blocks, folder, header, netlist)
+        figures, filter_output = block_runs.result(), filter_run.result()
+    wires = wiring(Path(netlist).read_text(), (CIRCUITS / "lpf_top.spice").read_text())
+
+    code = CODE.search(filter_output)
     if not code:
         raise ModelBenchError(f"the trim search printed no code; see {folder / 'filter.log'}")
     code = int(float(code[1]))
