@@ -4,11 +4,15 @@ hd3 bench: lpf_top with a 5 MHz, 300 mVpp differential tone
 * ============================================================================
 * Two microseconds settle the filter, then ten whole cycles (2 us) are
 * written on a uniform 0.5 ns grid for the FFT of the post script.
+* tone_peak is the peak of each side, so 0.075 V gives 300 mVpp
+* differential. Sweeps of the level set it with --at.
 
 .include filter_fixture.inc
 
-vin_p     in_p_src  0  dc {vincm} sin({vincm} 0.075 5e6 0 0 0)   ac 0.5
-vin_n     in_n_src  0  dc {vincm} sin({vincm} 0.075 5e6 0 0 180) ac 0.5 180
+.param tone_peak = 0.075
+
+vin_p     in_p_src  0  dc {vincm} sin({vincm} {tone_peak} 5e6 0 0 0)   ac 0.5
+vin_n     in_n_src  0  dc {vincm} sin({vincm} {tone_peak} 5e6 0 0 180) ac 0.5 180
 vpd       pd_drive  0  0
 
 .include trim_search.ctl

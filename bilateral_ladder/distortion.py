@@ -39,3 +39,30 @@ def hd3_dbc(time, signal, frequency, cycles):
     if levels[1] <= 0:
         raise DistortionError("no fundamental in the record")
     return 20 * np.log10(max(levels[3], 1e-30) / levels[1])
+
+
+def two_tone_dbc(time, signal, first, second, base, cycles):
+    """IM3 and HD3 of two equal tones, each in dBc of the nearer tone.
+
+    IM3 at 2f1-f2 and HD3 at 3f1 are taken against f1, IM3 at 2f2-f1 and
+    HD3 at 3f2 against f2. Both tones and their products are whole
+    harmonics of base, so the record's last cycles of base hold every one
+    of them coherently.
+    """
+    orders = {}
+    for name, frequency in (("first", first), ("second", second), ("im3_low", 2 * first - second),
+                            ("im3_high", 2 * second - first), ("hd3_first", 3 * first),
+                            ("hd3_second", 3 * second)):
+        order = frequency / base
+        if frequency <= 0 or abs(order - round(order)) > 1e-9 * order:
+            raise DistortionError(f"{frequency:g} Hz is not a whole harmonic of {base:g} Hz")
+        orders[name] = round(order)
+    levels = harmonic_amplitudes(time, signal, base, cycles, harmonics=tuple(orders.values()))
+    amplitude = {name: levels[order] for name, order in orders.items()}
+
+    # two equal tones; one more than 60 dB below the other is missing
+    if min(amplitude["first"], amplitude["second"]) <= 1e-3 * max(amplitude["first"], amplitude["second"]):
+        raise DistortionError("a tone is missing from the record")
+    reference = {"im3_low": "first", "hd3_first": "first", "im3_high": "second", "hd3_second": "second"}
+    return {name: float(20 * np.log10(max(amplitude[name], 1e-30) / amplitude[tone]))
+            for name, tone in reference.items()}

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from bilateral_ladder.distortion import DistortionError, harmonic_amplitudes, hd3_dbc
+from bilateral_ladder.distortion import DistortionError, harmonic_amplitudes, hd3_dbc, two_tone_dbc
 
 TONE_HZ = 5e6
 STEP = 0.5e-9
@@ -55,3 +55,64 @@ def test_missing_fundamental_fails():
     time = np.arange(0, 4e-6, STEP)
     with pytest.raises(DistortionError):
         hd3_dbc(time, np.zeros_like(time), TONE_HZ, 10)
+
+
+# ----------------------------------------------------------------------------
+# Two tones
+# ----------------------------------------------------------------------------
+FIRST_HZ, SECOND_HZ, BASE_HZ = 4.5e6, 5.5e6, 0.5e6
+
+
+def two_tones(im3_low_db, im3_high_db, hd3_db=-70.0, periods=3, amplitude=0.075):
+    time = np.arange(0, periods / BASE_HZ + STEP / 2, STEP)
+
+    def line(frequency, level_db, phase):
+        return amplitude * 10 ** (level_db / 20) * np.sin(2 * np.pi * frequency * time + phase)
+
+    return time, (0.1 + line(FIRST_HZ, 0.0, 0.2) + line(SECOND_HZ, 0.0, 1.1)
+                  + line(2 * FIRST_HZ - SECOND_HZ, im3_low_db, 0.5)
+                  + line(2 * SECOND_HZ - FIRST_HZ, im3_high_db, 2.0)
+                  + line(3 * FIRST_HZ, hd3_db, 0.3) + line(3 * SECOND_HZ, hd3_db - 6, 0.9))
+
+
+def test_known_im3_and_hd3_are_returned():
+    time, signal = two_tones(-80.0, -66.0)
+    levels = two_tone_dbc(time, signal, FIRST_HZ, SECOND_HZ, BASE_HZ, 2)
+    assert levels["im3_low"] == pytest.approx(-80.0, abs=0.01)
+    assert levels["im3_high"] == pytest.approx(-66.0, abs=0.01)
+    assert levels["hd3_first"] == pytest.approx(-70.0, abs=0.01)
+    assert levels["hd3_second"] == pytest.approx(-76.0, abs=0.01)
+
+
+def test_products_are_not_swapped():
+    time, signal = two_tones(-66.0, -80.0)
+    levels = two_tone_dbc(time, signal, FIRST_HZ, SECOND_HZ, BASE_HZ, 2)
+    assert levels["im3_low"] > levels["im3_high"]
+
+
+def test_products_are_relative_to_the_tone():
+    # doubling every line leaves every dBc figure where it is
+    time, signal = two_tones(-72.0, -72.0)
+    _, doubled = two_tones(-72.0, -72.0, amplitude=0.15)
+    once = two_tone_dbc(time, signal, FIRST_HZ, SECOND_HZ, BASE_HZ, 2)
+    twice = two_tone_dbc(time, doubled, FIRST_HZ, SECOND_HZ, BASE_HZ, 2)
+    assert once == pytest.approx(twice, abs=1e-6)
+
+
+def test_tone_off_the_base_grid_fails():
+    time, signal = two_tones(-80.0, -80.0)
+    with pytest.raises(DistortionError):
+        two_tone_dbc(time, signal, 4.6e6, SECOND_HZ, BASE_HZ, 2)
+
+
+def test_missing_tone_fails():
+    time = np.arange(0, 3 / BASE_HZ, STEP)
+    signal = np.sin(2 * np.pi * FIRST_HZ * time)
+    with pytest.raises(DistortionError):
+        two_tone_dbc(time, signal, FIRST_HZ, SECOND_HZ, BASE_HZ, 2)
+
+
+def test_two_tone_record_shorter_than_the_window_fails():
+    time, signal = two_tones(-80.0, -80.0, periods=1)
+    with pytest.raises(DistortionError):
+        two_tone_dbc(time, signal, FIRST_HZ, SECOND_HZ, BASE_HZ, 2)
