@@ -13,28 +13,15 @@ import sys
 from pathlib import Path
 
 from . import response
-from .fixture import BENCHES, BenchError, fixture, run_deck
+from .fixture import BenchError, run_deck, trimmed_ac
 from .tables import read_table
 
 CODE = re.compile(r"^trim_code = (\S+)$", re.M)
 
 
 def deck(header, netlist, folder):
-    search = (BENCHES / "trim_search.ctl").read_text()
-    return "\n".join([
-        "* ac bench of lpf_top",
-        *fixture(header, netlist),
-        search,
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "ac dec 100 1e5 100e6",
-        "let gain = mag(v(outp) - v(outn))",
-        f"wrdata {folder}/response.txt gain",
-        "echo trim_code = $trim_best",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    lines = trimmed_ac(header, netlist, "ac bench of lpf_top", f"{folder}/response.txt")
+    return "\n".join([*lines, ".endc", ".end"]) + "\n"
 
 
 def main():

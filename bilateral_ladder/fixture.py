@@ -26,6 +26,34 @@ def fixture(header, netlist):
     ]
 
 
+def trimmed_ac(header, netlist, title, response):
+    """Deck lines up to the AC sweep at the searched code, written to response.
+
+    The trim search leaves the circuit at the code found, at the corner's
+    supply and temperature; the sweep's gain goes to the wrdata file
+    response and the code is echoed. The caller closes the control block.
+    """
+    return [
+        f"* {title}",
+        *fixture(header, netlist),
+        (BENCHES / "trim_search.ctl").read_text(),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *ac_sweep(response),
+        "echo trim_code = $trim_best",
+    ]
+
+
+def ac_sweep(response):
+    """The differential AC sweep of lpf_top, its gain written to response."""
+    return [
+        "ac dec 100 1e5 100e6",
+        "let gain = mag(v(outp) - v(outn))",
+        f"wrdata {response} gain",
+    ]
+
+
 def run_deck(folder, name, text):
     """Write name.sp in folder, run it there and keep its log in name.log.
 

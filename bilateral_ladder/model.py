@@ -315,6 +315,19 @@ def noise(board, start_hz=1e6, stop_hz=20e6, points=1901):
     }
 
 
+def noise_shares(share_rms):
+    """Input-referred rms of each kind of source, both halves together.
+
+    The halves' sources are uncorrelated, so their rms add in power:
+    cell A, cell B, the follower, RS (with the source's own resistance) and RL.
+    """
+    groups = {}
+    for name, rms in share_rms.items():
+        kind = name.rsplit("_", 1)[0] if name.endswith(tuple(f"_{half}" for half in HALVES)) else name
+        groups[kind] = groups.get(kind, 0.0) + rms ** 2
+    return {kind: math.sqrt(power) for kind, power in groups.items()}
+
+
 # ----------------------------------------------------------------------------
 # Third-order products
 # ----------------------------------------------------------------------------

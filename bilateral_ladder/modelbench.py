@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model, response
-from .fixture import BENCHES, BenchError, fixture, run_deck
+from .fixture import BENCHES, BenchError, ac_sweep, run_deck, trimmed_ac
 from .tables import TableError, read_table
 
 BLOCKS = ("gm_cell", "trim_cap", "sf_buf", "ladder_loads")
@@ -217,23 +217,13 @@ def parameters(figures, wires, code, temp_c):
 # Whole filter
 # ----------------------------------------------------------------------------
 def filter_deck(header, netlist, folder):
-    search = (BENCHES / "trim_search.ctl").read_text()
+    lines = trimmed_ac(header, netlist, "model bench: lpf_top at the searched code and at code 7",
+                       f"{folder}/response_trimmed.txt")
     return "\n".join([
-        "* model bench: lpf_top at the searched code and at code 7",
-        *fixture(header, netlist),
-        search,
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "ac dec 100 1e5 100e6",
-        "let gain = mag(v(outp) - v(outn))",
-        f"wrdata {folder}/response_trimmed.txt gain",
-        "echo trim_code = $trim_best",
+        *lines,
         f"alterparam code={FULL_CODE}",
         "reset",
-        "ac dec 100 1e5 100e6",
-        "let gain = mag(v(outp) - v(outn))",
-        f"wrdata {folder}/response_full.txt gain",
+        *ac_sweep(f"{folder}/response_full.txt"),
         ".endc",
         ".end",
     ]) + "\n"
@@ -278,7 +268,10 @@ def compare(folder, header, netlist, temp_c):
         printed[f"f3db_{tag}_error_pct"] = error
         if name == "trimmed":
             printed.update({f"model_{key}": value for key, value in modelled.items() if key != "f3db_mhz"})
-            printed["model_noise_uvrms"] = 1e6 * model.noise(board)["input_rms"]
+            noise = model.noise(board)
+            printed["model_noise_uvrms"] = 1e6 * noise["input_rms"]
+            for kind, rms in model.noise_shares(noise["share_rms"]).items():
+                printed[f"model_noise_{kind}_uvrms"] = 1e6 * rms
             printed["model_hd3_dbc"] = model.hd3_dbc(board, HD3_HZ, HD3_PEAK)
             tones = model.two_tone(board, *TWO_TONE_HZ, TWO_TONE_PEAK)
             printed["model_im3_dbc"] = max(tones["im3_low_dbc"], tones["im3_high_dbc"])

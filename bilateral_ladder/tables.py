@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -42,3 +43,8 @@ def read_table(path, columns, least_rows=2):
 
     array = np.array(values)
     return {name: array[:, header.index(name)] for name in columns}
+
+
+def read_record(name, columns, least_rows=100):
+    """A waveform record that a bench wrote into its run folder ($SIGNOFF_DIR)."""
+    return read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / name, columns, least_rows)

@@ -112,6 +112,19 @@ def test_cell_noise_share_follows_its_density(ideal):
     assert twice == pytest.approx(2 * once, rel=1e-9)
 
 
+def test_noise_shares_add_in_power_to_the_total(ideal):
+    noisy = copy.deepcopy(ideal)
+    noisy["gm_cell"]["noise_a_rthz"] = 4e-12
+    noisy["follower"]["noise_v_rthz"] = 5e-9
+    noise = model.noise(model.die(noisy))
+    shares = model.noise_shares(noise["share_rms"])
+    assert sorted(shares) == ["a", "b", "follower", "rl", "rs"]
+    assert math.sqrt(sum(rms ** 2 for rms in shares.values())) == pytest.approx(noise["input_rms"], rel=1e-9)
+    # equal halves: the pair is the root of two times one half
+    assert shares["rs"] == pytest.approx(math.sqrt(2) * noise["share_rms"]["rs_p"], rel=1e-9)
+    assert shares["rl"] == noise["share_rms"]["rl"]
+
+
 # ----------------------------------------------------------------------------
 # Known cubic
 # ----------------------------------------------------------------------------
