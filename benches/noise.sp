@@ -23,5 +23,13 @@ noise v(outp, outn) vin_p dec 50 1e6 20e6
 let vn_in_uvrms = 1e6*onoise_total/$noise_gain_value
 let vn_out_uvrms = 1e6*onoise_total
 print vn_in_uvrms vn_out_uvrms
+
+* Input-referred spectrum for the plots. The spectrum's plot is the one
+* made just before the integrated one, and its number depends on the runs
+* before it, so it is reached with previous.
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end

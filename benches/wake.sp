@@ -40,5 +40,11 @@ let wake_early   = sqrt(wake_s1^2 + wake_c1^2)
 let wake_settled = sqrt(wake_s2^2 + wake_c2^2)
 let error_db = abs(20*log10(wake_early/wake_settled))
 print error_db
+
+* record for the plots
+let pd_pin = v(pd)
+set wr_singlescale
+set wr_vecnames
+wrdata wake_wave.txt wake_out pd_pin
 .endc
 .end
