@@ -16,7 +16,7 @@ CROSSING_BENCHES := gm_cell bias_gen trim_cap sf_buf ctrl gm_loop cmfb_loop port
 CROSSING_CORNERS := ff_hot_3v0 ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs \
                     $(foreach corner,$(CORNERS),$(corner)_cm1v5 $(corner)_cm1v8)
 
-.PHONY: all check test signoff corners crossings noise-split model-runs layout layout-rules plot clean
+.PHONY: all check test signoff corners crossings noise-split model-runs hd3-levels two-tone spectra mismatch plots layout layout-rules plot clean
 
 # ----------------------------------------------------------------------------
 # Main job: every bench at tt, then the results table
@@ -34,8 +34,17 @@ test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, even after one has failed, and any failure fails.
+# They run side by side, each into a log of its own that is printed after
+# all have ended: the drawn inductor's runs wait mostly on one long port
+# run at ss_cold, and the filter's runs fill the cores meanwhile.
 signoff: $(SETUP)
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Longer sweeps, outside CI
@@ -68,6 +77,77 @@ MODEL_RUNS := build/model
 model-runs: $(SETUP) layout
 	signoff sim $(CONFIG) model -j $(JOBS) --out $(MODEL_RUNS) \
 	    --corner $(shell echo $(CORNERS) | tr ' ' ',')
+
+# Two-tone spectra of the model and of the transistors at every corner, and
+# the hd3 bench at 300, 600 and 1200 mVpp beside the model's HD3 at the same
+# levels. A third-order product rises 12 dB against its tone for each
+# doubling, so the rise tells the circuit's figures from the simulator's
+# floor near -100 dBc. The levels are the benches' tone_peak, the peak of
+# one side (of one tone, in the two_tone bench).
+SPECTRA     := build/spectra
+HD3_LEVELS  := build/hd3_levels
+TONE_PEAKS  := 0.075,0.15,0.3
+LEVEL_JOBS  ?= 3
+
+# The hd3 rows hold at 300 mVpp only, so signoff fails the sweep whenever a
+# larger tone misses them. Its status is therefore not used, and the spectra
+# step fails instead when any of the fifteen figures is missing.
+hd3-levels: $(SETUP) layout
+	signoff sim $(CONFIG) hd3 -j $(LEVEL_JOBS) --samples 0 --out $(HD3_LEVELS) \
+	    --corner $(shell echo $(CORNERS) | tr ' ' ',') --at tone_peak=$(TONE_PEAKS) \
+	    || test -s $(HD3_LEVELS)/spec/values.csv
+
+# The two_tone bench, transistors with the extracted inductor, at 300 and
+# 600 mVpp of both tones together; no row reads it, so its status stands.
+TWO_TONE       := build/two_tone
+TWO_TONE_PEAKS := 0.0375,0.075
+
+two-tone: $(SETUP) layout
+	signoff sim $(CONFIG) two_tone -j $(LEVEL_JOBS) --samples 0 --out $(TWO_TONE) \
+	    --corner $(shell echo $(CORNERS) | tr ' ' ',') --at tone_peak=$(TWO_TONE_PEAKS)
+
+spectra: model-runs hd3-levels two-tone
+	$(PYTHON) -m bilateral_ladder.spectra $(MODEL_RUNS)/spec/model $(SPECTRA) \
+	    --levels $(HD3_LEVELS)/spec/values.csv --two-tone $(TWO_TONE)
+
+# ----------------------------------------------------------------------------
+# Model under mismatch at tt
+# ----------------------------------------------------------------------------
+# The block benches run once without mismatch and once per mismatch sample,
+# and the model draws its dies from their spreads around the model bench's
+# parameters at tt. The ac bench's own samples (extracted) are run beside
+# them for comparison. The sample runs take about 25 minutes on three cores.
+MISMATCH         := build/mismatch
+MISMATCH_SAMPLES ?= 40
+MISMATCH_JOBS    ?= 3
+MODEL_BLOCKS     := gm_cell trim_cap sf_buf ladder_loads
+
+mismatch: model-runs
+	signoff sim $(CONFIG) $(MODEL_BLOCKS) --corner tt -j $(MISMATCH_JOBS) --out $(MISMATCH)/nominal
+	signoff sim $(CONFIG) $(MODEL_BLOCKS) --corner tt -j $(MISMATCH_JOBS) --out $(MISMATCH)/blocks \
+	    --samples $(MISMATCH_SAMPLES)
+	signoff sim $(CONFIG) ac --corner tt -j $(MISMATCH_JOBS) --out $(MISMATCH)/ac
+	$(PYTHON) -m bilateral_ladder.mismatch --blocks $(MISMATCH)/blocks --nominal $(MISMATCH)/nominal \
+	    --ac $(MISMATCH)/ac --parameters $(MODEL_RUNS)/spec/model/tt/model_trimmed.json --out $(MISMATCH)
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# The PNG files in doc/ come from the model runs, the two_tone runs and
+# noise and wake runs of their own, written by bilateral_ladder/plots.py.
+# The noise runs (two corners) and the wake run go side by side, three
+# ngspice runs in all.
+# The layout picture is remade by the plot target after the runs, because
+# model-runs rebuilds the layout first.
+PLOT_RUNS := build/plots
+
+plots: model-runs two-tone
+	signoff sim $(CONFIG) noise --corner tt,ss_hot --samples 0 -j 2 --out $(PLOT_RUNS)/noise & noise=$$!; \
+	    signoff sim $(CONFIG) wake --corner tt --samples 0 -j 1 --out $(PLOT_RUNS)/wake; wake=$$?; \
+	    wait $$noise && test $$wake -eq 0
+	$(PYTHON) -m bilateral_ladder.plots --model $(MODEL_RUNS)/spec/model --noise $(PLOT_RUNS)/noise/spec/noise \
+	    --wake $(PLOT_RUNS)/wake/spec/wake/tt --two-tone $(TWO_TONE)/spec/two_tone/tt_tone_peak_0.0375 --out doc
+	$(MAKE) --no-print-directory plot
 
 # ----------------------------------------------------------------------------
 # Drawn floating inductor

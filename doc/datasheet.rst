@@ -16,23 +16,32 @@ and held over supply and temperature. The design is built in IHP SG13G2 with
 sg13_hv MOS, rppd resistors and cap_cmim capacitors, on one 3.0 to 3.6 V
 supply.
 
-One floating inductor is drawn (section 8), and every filter bench runs its
+One floating inductor is drawn (section 10), and every filter bench runs its
 extraction in both halves of the ladder. Each figure below is marked
 extracted (the filter with the extracted inductor and schematic netlists of
-the other blocks) or schematic (schematic netlists with junction areas and
-estimated wire loads), and names the run that made it. No figure comes from
-the model yet.
+the other blocks), schematic (schematic netlists with junction areas and
+estimated wire loads) or model (the Python model of section 7, fed by the
+block benches at the corner), and names the run that made it.
+
+The model, mismatch, spectra and plot figures come from one run of ``make
+-j2 mismatch spectra plots JOBS=3`` on a clean clone at commit a553d4f,
+called the records run below. It ran the model bench at every corner, the
+block benches' mismatch samples, the hd3 bench at three levels, the
+two_tone bench at two levels and the noise and wake benches for the
+plots.
 
 2. Pins
 =======
 
-The pins of lpf_top are listed in the following table.
+The pins of lpf_top are listed in the following table. The output level
+is sf_buf's output with its input at 1.65 V over the five corners
+(schematic, the records run).
 
 ============  =========  ==================  =================================================
 Pin           Direction  Level               Description
 ============  =========  ==================  =================================================
 INP, INN      input      1.65 V common mode  from a 100 ohm differential source
-OUTP, OUTN    output     0.6 to 0.76 V       into the ADC's 2 pF per side
+OUTP, OUTN    output     0.69 to 0.84 V      into the ADC's 2 pF per side
 IBIAS         input      about 1.05 V        20 uA into the pin; sunk to VSS in power-down
 PD            input      0 or VDD            high powers the filter down
 TRIM2..TRIM0  input      0 or VDD, static    trim code 0 to 7; a higher code lowers the corner
@@ -88,7 +97,11 @@ drives its lines from a faster replica for about 0.25 us. The holds open
 only once a replica of one tail unit outruns 0.8 of an X-source unit, that
 is once the tails can carry M2's share, and they behave the same way at
 power-on, when the supply ramps up with PD low. The output tone is within
-0.001 dB of its settled amplitude 1.5 us after PD falls.
+0.001 dB of its settled amplitude 1.5 us after PD falls. The wake transient
+at tt, with the 5 MHz tone of the wake bench, is shown in the following
+figure (extracted, the records run).
+
+.. image:: wake_transient.png
 
 4. Characteristics
 ==================
@@ -115,7 +128,12 @@ Wake error at 1.5 us                  dB     <0.001  <0.001  <0.001   <0.001   <
 CMFB common-mode error 1 us after PD  mV     2.79    3.11    6.73     2.42     2.16    at most 20
 Inductance against C/Gm^2 at 5 MHz    %      3.51    3.30    3.25     3.84     4.03    at most 5
 Inductor Q at 18 MHz, code 3                 46.5    56.8    17.2     75.2     -29.2
+Model -3 dB frequency error           %      0.39    1.09    0.26     0.27     0.05    at most 3
 ====================================  =====  ======  ======  =======  =======  ======  ============
+
+The last row compares the model with the transistors (model against
+extracted, the records run), the larger error of the searched code and
+code 7 (section 7.3).
 
 Over ten mismatch samples at each corner the response stays inside its rows,
 as the following table shows (extracted, the same runs).
@@ -129,6 +147,13 @@ ss_cold   23.22 to 25.14  0.428 to 0.565  25.33 to 28.32
 ff_cold   24.45 to 24.89  0.176 to 0.205  28.45 to 30.81
 ff_hot    23.06 to 23.47  0.291 to 0.372  22.80 to 23.70
 ========  ==============  ==============  ==============
+
+The response at the searched code at every corner is shown in the
+following figure. The solid lines are the transistors (extracted), from
+the model bench's runs of the whole filter, and the dashed lines are the
+model with the parameters of the same corner (the records run).
+
+.. image:: response_corners.png
 
 The -3 dB frequency at the middle code at tt (function_tt) is 23.72 MHz, the
 supply current at 3.3 V and 27 C is 3.51 mA at tt, and the power-down
@@ -190,7 +215,267 @@ Cell B's M2 and M3 and cell A's degeneration resistor lead, because cell
 B's common-mode output noise reaches both ladder nodes of its half. The
 terminations are set by the ladder and cannot be reduced.
 
-6. Crossings
+The model (section 7) gives each source's share through its own transfer
+functions, from the gm_cell bench's output noise (split into the share
+that Gm times the input noise accounts for and the common rest), sf_buf's
+input noise and the thermal noise of RS, the source and RL. Its shares
+are listed below (model, the records run, both halves together), beside
+the transistors' totals of section 4 (extracted).
+
+=================  =====  ======  =======  =======  ======
+Source, uVrms      tt     ss_hot  ss_cold  ff_cold  ff_hot
+=================  =====  ======  =======  =======  ======
+Cells A            92.9   114.4   81.2     75.7     110.7
+Cells B            107.4  127.4   98.5     90.7     119.7
+Followers          41.0   50.0    33.6     35.4     52.9
+RS and source      34.8   42.5    31.8     29.1     39.5
+RL                 34.1   41.9    30.8     28.1     39.3
+Model total        155.7  188.1   139.2    129.9    180.2
+Transistors        147.8  181.2   133.2    121.2    169.4
+=================  =====  ======  =======  =======  ======
+
+The model lies 4 to 7% above the transistors. At ss_hot its cells (114.4
+and 127.4 uVrms) and terminations agree with the split above taken over
+both halves (112.7, 122.5, 42.1 and 41.9 uVrms), but its followers give
+50.0 uVrms against 43.1. The sf_buf bench takes its bias from a bias_gen
+of its own (Design failures and their fixes, section 25), so its follower
+carries the noise of its bias line, which the filter's two followers share
+in common mode, where it does not reach OUTP - OUTN. That reading of the
+difference was not checked by a run. The
+input-referred density at tt and ss_hot is shown in the following figure
+(extracted, from the noise runs of the records run; the model dashed). The
+model has no flicker noise, so it stays flat below 2.5 MHz, where the
+transistors rise.
+
+.. image:: noise_density.png
+
+6. Distortion
+=============
+
+6.1 HD3 against level
+---------------------
+
+The hd3 row holds at 300 mVpp with 23.7 dB or more to spare (section 4).
+HD3 of a third-order term rises 12 dB for each doubling of the tone, so the
+hd3 bench was also run at 600 and 1200 mVpp, beside the model's HD3 at the
+same levels (extracted and model, the records run). The rise is the step
+from the level above.
+
+========  ====  =========  =====  ======  =====
+Corner    mVpp  Extracted  Rise   Model   Rise
+========  ====  =========  =====  ======  =====
+tt        300   -77.52            -76.41
+tt        600   -64.12     13.41  -64.37  12.04
+tt        1200  -41.41     22.71  -52.32  12.04
+ss_hot    300   -72.83            -71.72
+ss_hot    600   -59.28     13.55  -59.68  12.04
+ss_hot    1200  -40.79     18.50  -47.64  12.04
+ss_cold   300   -83.52            -82.27
+ss_cold   600   -70.54     12.97  -70.23  12.04
+ss_cold   1200  -51.13     19.41  -58.19  12.04
+ff_cold   300   -77.96            -76.76
+ff_cold   600   -64.47     13.50  -64.72  12.04
+ff_cold   1200  -37.67     26.79  -52.68  12.04
+ff_hot    300   -63.70            -62.64
+ff_hot    600   -49.86     13.84  -50.60  12.04
+ff_hot    1200  -31.87     17.99  -38.56  12.04
+========  ====  =========  =====  ======  =====
+
+From 300 to 600 mVpp the transistors' HD3 rises 13.0 to 13.8 dB, close to
+the 12 dB of a third-order term, and the model, built from each block's
+cubic coefficient, stays within 1.3 dB of the transistors at both levels.
+The figures at 300 mVpp are therefore the circuit's and not the
+simulator's floor. At 1200 mVpp the rise is 18 to 27 dB, because terms of
+higher order take over as the transconductors leave their linear range,
+which a cubic model does not follow. At that level HD3 would exceed -40
+dBc at ff_cold and ff_hot; the hd3 row is set at 300 mVpp.
+
+6.2 Two tones
+-------------
+
+The two_tone bench drives two equal tones at 4.5 and 5.5 MHz, 300 mVpp
+differential together, through the 100 ohm source, and takes IM3 at 3.5
+and 6.5 MHz and HD3 at 13.5 and 16.5 MHz from two whole periods of 0.5 MHz
+after 2 us of settling, each in dBc of the nearer tone. It ran at 300 and
+600 mVpp (extracted, the records run), beside the model (the records run).
+
+========  ====  =======  =======  ========  ========  =====  =========  =========
+Corner    mVpp  IM3 3.5  IM3 6.5  HD3 13.5  HD3 16.5  Rise   Model 3.5  Model 6.5
+========  ====  =======  =======  ========  ========  =====  =========  =========
+tt        300   -93.96   -89.83   -91.38    -87.56           -93.81     -88.20
+tt        600   -81.12   -76.74   -77.63    -73.88    13.09  -81.76     -76.16
+ss_hot    300   -88.52   -84.68   -86.58    -82.94           -88.96     -83.41
+ss_hot    600   -75.41   -71.43   -72.68    -69.09    13.25  -76.92     -71.36
+ss_cold   300   -98.17   -95.23   -97.33    -93.67           -98.75     -93.56
+ss_cold   600   -85.82   -82.60   -84.12    -80.49    12.63  -86.71     -81.52
+ff_cold   300   -94.70   -90.22   -91.78    -88.03           -94.13     -88.49
+ff_cold   600   -81.79   -77.06   -77.92    -74.22    13.16  -82.09     -76.44
+ff_hot    300   -79.73   -75.79   -77.59    -73.60           -80.72     -74.91
+ff_hot    600   -65.74   -62.12   -63.37    -59.35    13.67  -68.68     -62.87
+========  ====  =======  =======  ========  ========  =====  =========  =========
+
+The rise is that of the larger IM3 product; the model's is 12.04 dB at
+every corner. The upper product, at 6.5 MHz, is 3 to 5 dB above the lower
+one in the transistors and 5 to 6 dB in the model. The model lies within
+1.8 dB of the transistors at 300 mVpp and within 3.0 dB at 600 mVpp. The
+worst IM3 at 300 mVpp is -75.8 dBc at ff_hot, where a lone gm_cell's HD3
+is also worst (section 9).
+The spectrum at tt is shown in the following figure (extracted, with the
+model's lines as dots).
+
+.. image:: two_tone_spectrum.png
+
+7. Model
+========
+
+7.1 Structure
+-------------
+
+``bilateral_ladder/model.py`` is a nodal model of the doubly terminated
+ladder, both halves with their nodes N1, N2 and pair C, solved at each
+frequency. Each gm_cell is a transconductance G0 (1 + s tz)/(1 + s tp)
+with an output conductance and input and output capacitance; tz and tp
+carry the local loop's residual phase and are fitted, with G0, to the
+gm_cell bench's Gm from 1 to 60 MHz. Each trim bank has the capacitance of
+every code and, per bit, the time constant of its units with their
+switches, from the units' Q at 18 MHz, and C2 has its shunts to both ends.
+The follower has its gain, its pole and its input capacitance. The nodes
+carry the wiring of the drawn inductor's extraction, lpf_top's estimated
+wire loads, the CMFB's input capacitance on pair C and the end
+capacitance of RS and RL. Third-order terms come from the cubic
+coefficient of each gm_cell and follower, taken from their benches' HD3
+with its sign, and noise from each block's noise densities through the
+model's transfer functions (section 5).
+
+The model bench (``signoff sim signoff/ladder.toml model --corner
+CORNER``) runs the gm_cell, trim_cap, sf_buf and ladder_loads benches at
+the corner through the same header and netlist as the filter, builds the
+model's parameters from their figures and the extraction's wiring, and
+runs the whole filter's trim search and AC at the code found and at code
+7. Its row model_f3db is the larger of the two errors of the model's
+-3 dB frequency against the transistors'. ``make model-runs`` keeps each
+corner's parameters in build/model.
+
+7.2 Parameters
+--------------
+
+The parameters at the searched code are listed below (schematic block
+benches, with the extracted wiring; the records run). The phase is that
+of the fitted Gm at 18 MHz, a lead when positive.
+
+=================================  ======  ======  ======  =======  =======  ======
+Parameter                          Unit    tt      ss_hot  ss_cold  ff_cold  ff_hot
+=================================  ======  ======  ======  =======  =======  ======
+Trim code                                  3       0       0        6        6
+Gm                                 uS      500.9   434.9   464.6    567.1    522.7
+Gm phase at 18 MHz                 deg     0.66    0.73    1.60     0.36     -1.14
+Output resistance                  kohm    3714    2999    4601     3840     2522
+Input capacitance                  fF      51.7    53.1    48.8     51.0     56.4
+Output capacitance                 fF      34.1    35.5    34.6     33.2     34.1
+Gm cubic coefficient               1/V2    -0.83   -1.34   -0.51    -0.86    -3.08
+Follower gain                              0.838   0.823   0.837    0.847    0.836
+Follower pole                      MHz     364     290     404      433      309
+C1 at the code                     pF      3.515   2.989   2.987    3.881    3.883
+C2 at the code                     pF      1.390   1.192   1.192    1.527    1.528
+C3 at the code                     pF      3.365   2.824   2.822    3.746    3.748
+CL at the code (each node of C)    pF      6.751   5.771   5.767    7.427    7.432
+Worst unit time constant, ground   ps      50.7    86.0    48.8     32.9     55.1
+Worst unit time constant, C2       ps      31.9    98.9    68.3     14.8     26.9
+RS                                 kohm    1.949   2.184   2.123    1.740    1.790
+RL                                 kohm    4.000   4.482   4.357    3.571    3.673
+=================================  ======  ======  ======  =======  =======  ======
+
+The wiring is the same at every corner: 64.3 fF on N1 (with lpf_top's
+20 fF estimate), 54.3 fF on N2, 3.8 fF from N1 to N2, and 159 to 165 fF on
+each node of pair C, of which 96.3 fF is wiring and the rest the CMFB's
+input. At ff_hot the fitted pole and zero both lie in the right half plane
+(a lag of 1.14 degrees at 18 MHz is fitted that way); the model is used in
+the frequency domain only, where that fit holds.
+
+7.3 Against the transistors
+---------------------------
+
+The model's -3 dB frequency against the transistors' is listed below
+(model and extracted, the records run), at the searched code and at code
+7, where the trim banks and their switches weigh most. The row
+model_f3db allows 3%.
+
+========  ====  ===========  ======  =====  ===========  ======  =====
+Corner    Code  Transistors  Model   Error  Code 7       Model   Error
+                MHz          MHz     %      MHz          MHz     %
+========  ====  ===========  ======  =====  ===========  ======  =====
+tt        3     23.721       23.628  0.39   18.392       18.325  0.37
+ss_hot    0     24.152       23.890  1.09   14.546       14.446  0.69
+ss_cold   0     25.043       24.978  0.26   15.322       15.296  0.17
+ff_cold   6     24.557       24.492  0.27   23.175       23.118  0.25
+ff_hot    6     23.179       23.178  0.00   21.850       21.839  0.05
+========  ====  ===========  ======  =====  ===========  ======  =====
+
+The worst error is 1.09%, at ss_hot, where the model is low. The model's
+other figures at the searched code lie beside the transistors' of section
+4 (extracted, commit 68b7ffe): ripple 0.281, 0.283, 0.457, 0.198 and 0.379
+dB against 0.250, 0.185, 0.453, 0.191 and 0.324 dB, attenuation at 40 MHz
+26.52, 27.26, 28.84, 29.16 and 23.25 dB against 26.43, 27.70, 27.99, 29.20
+and 23.09 dB, and gain at 1 MHz -7.56, -7.71, -7.56, -7.48 and -7.60 dB
+against -7.52, -7.66, -7.53, -7.44 and -7.56 dB, from tt to ff_hot.
+
+The planted fault c2_units_to_vss returns C2's trim units to VSS instead of
+N2 (tests/faults/c2_units_to_vss.patch). The block benches cannot see it,
+so the model keeps the intended response while the transistors' corner
+moves, and model_f3db must fail at every corner. On a copy with the patch
+applied, the model bench at commit a553d4f gave 9.70, 10.02, 9.28, 9.70
+and 9.81% from tt to ff_hot (model against extracted), the trim search
+then picking codes 4, 1, 1, 7 and 7.
+
+7.4 Mismatch
+------------
+
+``make mismatch`` runs the four block benches at tt once without mismatch
+and over 40 of signoff's mismatch samples each, turns every sample into a
+parameter set, and takes each block's mean and covariance of the relative
+deviations. It then draws 1000 dies (seed 1), each instance of each block
+with deviations of its own, around the model bench's parameters at tt, and
+computes the response of each die. The ac bench's own ten mismatch samples
+run beside them (extracted). The relative spread of one instance is listed
+below (schematic block benches, the records run).
+
+===========================  ======  ===========================  ======
+Parameter                    Sigma   Parameter                    Sigma
+===========================  ======  ===========================  ======
+Gm                           0.98%   Gm lead zero                 4.33%
+Input capacitance            0.69%   Gm residual pole             4.70%
+Output capacitance           0.22%   Output conductance           6.68%
+C1 at code 3                 0.019%  Follower gain                0.071%
+C2 at code 3                 0.028%  Follower pole                0.92%
+C3 at code 3                 0.024%  Ground unit time constant    0.72%
+CL at code 3                 0.013%  Floating unit time constant  1.47%
+RS                           0.16%   RL                           0.23%
+===========================  ======  ===========================  ======
+
+Every gm_cell sample has a bias_gen of its own, so each cell's spread
+holds bias mismatch that the filter's cells share; the draw treats it as
+the cell's own. The wiring of pair C with the CMFB's input capacitance is
+shared by the die and held at nominal: the ladder_loads bench's CMFB input
+capacitance moves -12.8% on average, with 6.6% sigma, over the samples,
+because its bench does not close the CMFB loop that balances the sensing
+pairs in the filter. The response of the dies is listed below (model), with
+the ac bench's samples beside it (extracted).
+
+=============  =====  =====  =====  =====  ============  ======  ==============
+Figure         Min    Mean   Max    Sigma  Limit         Within  ac samples
+=============  =====  =====  =====  =====  ============  ======  ==============
+f3db, MHz      23.19  23.59  23.98  0.129  21.6 to 26.4  1000    23.62 to 24.02
+Ripple, dB     0.260  0.287  0.331  0.011  at most 0.6   1000    0.209 to 0.281
+Atten40, dB    25.42  26.46  27.60  0.357  at least 17   1000    25.92 to 27.33
+Gain, dB       -7.60  -7.56  -7.52  0.012  at least -10  1000    -7.61 to -7.42
+=============  =====  =====  =====  =====  ============  ======  ==============
+
+All 1000 dies meet the four response rows. The dies' -3 dB frequency
+spreads 0.79 MHz from least to most, against 0.40 MHz over the ten ac
+samples, so the Gm spread that each cell's own bias_gen adds makes the
+model's draw somewhat wider than the transistors'.
+
+8. Crossings
 ============
 
 The crossings of the ranges were run by ``make crossings`` at commit
@@ -233,14 +518,17 @@ there, with the drawn inductor's extraction. A lone gm_cell's Gm moves 0.2%
 between 1.5 and 1.8 V of input common mode at tt, against 1.1% before the
 output sinks took a fixed cascode bias.
 
-7. Blocks
+9. Blocks
 =========
 
 The block figures below were made by ``signoff sim signoff/ladder.toml
 BLOCK --corner CORNER``, one block and corner per run, at commit a8562a1, on
-schematic netlists. The gm_cell figures are those of a lone cell with its
-inputs driven through 1 kohm and its outputs held at 1.65 V, and its local
-loop is measured by the gm_loop bench.
+schematic netlists. The records run repeated the gm_cell figures as they
+stand. The sf_buf bench has since taken its bias from a bias_gen, as in
+the filter, and its rows are those of the records run. The gm_cell figures
+are those of a lone cell with its inputs driven through 1 kohm and its
+outputs held at 1.65 V, and its local loop is measured by the gm_loop
+bench.
 
 ====================================  =======  ======  ======  =======  =======  ======
 Figure                                Unit     tt      ss_hot  ss_cold  ff_cold  ff_hot
@@ -258,9 +546,12 @@ gm_cell local loop phase margin       deg      66.5    69.5    63.5     65.4    
 bias_gen supply current               uA       283     282     274      285      292
 bias_gen vbp settling to 1%           ns       1380    2432    2905     1194     1158
 bias_gen other lines settling to 1%   ns       112     149     134      96       109
-sf_buf gain at 1 MHz                  dB       -1.49   -1.64   -1.51    -1.39    -1.51
-sf_buf bandwidth with 2 pF            MHz      342     275     384      403      287
-sf_buf input capacitance              fF       48.8    49.6    48.7     48.3     49.2
+sf_buf gain at 1 MHz                  dB       -1.53   -1.69   -1.55    -1.44    -1.56
+sf_buf bandwidth with 2 pF            MHz      364     290     404      433      309
+sf_buf input capacitance              fF       49.2    50.0    49.0     48.7     49.7
+sf_buf input noise at 5 MHz           nV/rtHz  3.33    4.06    2.73     2.87     4.28
+sf_buf output level, 1.65 V in        V        0.761   0.707   0.686    0.824    0.843
+sf_buf supply current                 uA       403     395     391      412      414
 trim_cap CL at code 3                 pF       6.96    7.65    7.65     6.27     6.27
 ====================================  =======  ======  ======  =======  =======  ======
 
@@ -271,8 +562,8 @@ its row, because the ladder nodes swing only about 40 mV peak per side. The
 X-source bias line vbp is slow to settle, because of its rppd degeneration
 and line filter, but the wake and start rows are met at every corner.
 
-8. Layout
-=========
+10. Layout
+==========
 
 One floating inductor is drawn by layout/fl_ind.tcl from the kit's device
 generators and occupies 123,660 um2. It is DRC clean in the kit's deck and
@@ -285,8 +576,9 @@ the following figure.
 
 .. image:: fl_ind_layout.png
 
-The extraction gives the wiring below, against the schematic's estimates.
-The wiring of pair C is in the drawn capacitor's cpar (0.21 pF in all).
+The extraction gives the wiring below, against the schematic's estimates
+(extracted, a flat extraction of the drawing at commit e997921). The wiring
+of pair C is in the drawn capacitor's cpar (0.21 pF in all).
 
 =========================  =========  ========
 Net                        Extracted  Estimate
@@ -300,11 +592,11 @@ gm_cell outputs            18 fF      10 fF
 a, b                       48, 38 fF  30 fF
 =========================  =========  ========
 
-9. Open rows
-============
+11. Open rows
+=============
 
-The model row waits for the model. The items below are open and stand in
-the pending list with their figures.
+Every row of the specification is built. The items below are open and
+stand in the pending list with their figures.
 
 * The inductor's Q at 18 MHz is negative at ff_hot and at three crossings,
   after three leads were tried.
@@ -315,5 +607,5 @@ the pending list with their figures.
 * The vbp line settles after the tail line.
 * A lone gm_cell's HD3 misses the architecture's -60 dBc at four corners.
 * bias_gen's vdd/2 divider still draws 3.3 uA and feeds nothing.
-* signoff's results table labels the response rows schematic although they
-  run the extracted inductor.
+* signoff's results table labels the response rows and model_f3db
+  schematic although they run the extracted inductor.

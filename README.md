@@ -13,8 +13,13 @@ back at each process corner.
 The whole filter is built at transistor level, and one floating inductor is
 drawn in Magic. Every filter bench runs that inductor's extraction in both
 halves of the ladder, so the response figures below are extracted figures.
-The Python model comes next, and every part that is not met or not built yet
-is listed in `signoff/pending`.
+A Python model of the ladder (`bilateral_ladder/model.py`) takes its
+parameters from the block benches at each corner. It follows the
+transistors' -3 dB frequency within 1.1% at every corner (model against
+extracted, the run named in section 2) and carries the
+records that are too long for CI: the response over 1000 mismatch dies and
+the two-tone spectra. `doc/datasheet.rst` gives every figure per corner,
+and every part that is not met yet is listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -65,12 +70,16 @@ gives every corner, the mismatch spread and the crossings.
 | CMFB phase margin | at least 45 deg | 58.2 deg | met, schematic |
 | CMFB common-mode error 1 us after enable | at most 20 mV | 2.79 mV | met, extracted |
 | Inductance against C/Gm^2 at 5 MHz | at most 5% | 3.51% | met, extracted |
-| Model -3 dB frequency against the transistors | at most 3% | not built | open |
+| Model -3 dB frequency against the transistors | at most 3% | 0.39% | met, model against extracted |
 
-Every other corner meets the same rows, with the worst noise 181.2 uVrms at
-ss_hot and the worst ripple 0.453 dB at ss_cold (0.565 dB over ten mismatch
-samples). The inductor's Q at 18 MHz is negative at ff_hot, which stays
-open with the other items of `signoff/pending`.
+The model row compares the model with the transistors (extracted) at the
+searched code and at code 7, from the model bench's run at every corner
+by `make model-runs` at commit a553d4f; its worst corner is ss_hot, at
+1.09%. Every other corner meets
+the same rows, with the worst noise 181.2 uVrms at ss_hot and the worst
+ripple 0.453 dB at ss_cold (0.565 dB over ten mismatch samples). The
+inductor's Q at 18 MHz is negative at ff_hot, which stays open with the
+other items of `signoff/pending`.
 
 ## 3. Tools
 
@@ -81,8 +90,8 @@ The project needs these tools on the machine:
   pending list.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit in `$PDK_ROOT`.
 - Magic, Netgen and KLayout with the kit's set-up, for the drawn inductor.
-- Python 3 with numpy, pytest and the klayout module (installed from
-  `requirements.txt`), and GNU make.
+- Python 3 with numpy, pytest, matplotlib and the klayout module
+  (installed from `requirements.txt`), and GNU make.
 
 ## 4. Use
 
@@ -104,6 +113,10 @@ The other targets are listed below.
 | `make corners` | every filter bench at every corner |
 | `make crossings` | the crossings of the ranges, outside CI (`JOBS` runs at once) |
 | `make noise-split` | the noise of every device at `CORNER` (default ss_hot) |
+| `make model-runs` | the model bench at every corner, into build/model |
+| `make mismatch` | the model over 1000 dies drawn from the block benches' mismatch samples at tt, beside the ac bench's own samples |
+| `make spectra` | two-tone spectra of the model and the transistors, and HD3 at 300, 600 and 1200 mVpp |
+| `make plots` | the datasheet's plots in doc/, from the model runs and runs of their own |
 
 `signoff/ladder.toml` signs off the filter and includes the specification's
 limits in `signoff/ladder.limits.toml`. `signoff/fl_ind.toml` signs off the
@@ -115,7 +128,7 @@ drawn inductor (DRC, LVS and the inductance row on its extraction).
 |---|---|
 | circuits/ | one subcircuit a file |
 | benches/ | ngspice benches, one per bench name of the configuration |
-| bilateral_ladder/ | measurement code: response figures, HD3, the ac and start-up benches, the noise split, the layout rules |
+| bilateral_ladder/ | the model and its bench, the mismatch, spectra and plot scripts, and the measurement code: response figures, HD3 and IM3, the ac and start-up benches, the noise split, the layout rules |
 | layout/ | Magic script of fl_ind, GDS finishing and the layout picture |
 | tests/ | pytest tests of the measurement code, their cases and the planted faults |
 | signoff/ | configurations, locked limits and the pending list |
