@@ -24,7 +24,7 @@ estimated wire loads) or model (the Python model of section 7, fed by the
 block benches at the corner), and names the run that made it.
 
 The model, mismatch, spectra and plot figures come from one run of ``make
--j2 mismatch spectra plots JOBS=3`` on a clean clone at commit a553d4f,
+-j2 mismatch spectra plots JOBS=3`` on a clean clone at commit 2583950,
 called the records run below. It ran the model bench at every corner, the
 block benches' mismatch samples, the hd3 bench at three levels, the
 two_tone bench at two levels and the noise and wake benches for the
@@ -423,7 +423,7 @@ The planted fault c2_units_to_vss returns C2's trim units to VSS instead of
 N2 (tests/faults/c2_units_to_vss.patch). The block benches cannot see it,
 so the model keeps the intended response while the transistors' corner
 moves, and model_f3db must fail at every corner. On a copy with the patch
-applied, the model bench at commit a553d4f gave 9.70, 10.02, 9.28, 9.70
+applied, the model bench at commit 2583950 gave 9.70, 10.02, 9.28, 9.70
 and 9.81% from tt to ff_hot (model against extracted), the trim search
 then picking codes 4, 1, 1, 7 and 7.
 

@@ -74,7 +74,7 @@ gives every corner, the mismatch spread and the crossings.
 
 The model row compares the model with the transistors (extracted) at the
 searched code and at code 7, from the model bench's run at every corner
-by `make model-runs` at commit a553d4f; its worst corner is ss_hot, at
+by `make model-runs` at commit 2583950; its worst corner is ss_hot, at
 1.09%. Every other corner meets
 the same rows, with the worst noise 181.2 uVrms at ss_hot and the worst
 ripple 0.453 dB at ss_cold (0.565 dB over ten mismatch samples). The
