@@ -22,7 +22,7 @@ import numpy as np
 
 from . import model, modelbench
 from .fixture import ERRORS
-from .tables import TableError, read_table
+from .tables import TableError
 
 CORNER = "tt"
 DIES = 1000
@@ -125,30 +125,36 @@ def block_figures(out, run):
     spec = Path(out) / "spec"
     figures = {bench: run_figures(spec / bench / run) for bench in modelbench.BLOCKS}
     try:
-        figures["gm_sweep"] = read_table(spec / "gm_cell" / run / "gm_sweep.txt",
-                                         ["frequency", "gm_re", "gm_im"], least_rows=8)
+        figures["gm_sweep"] = modelbench.read_gm_sweep(spec / "gm_cell" / run)
     except TableError as error:
         raise MismatchError(str(error)) from None
     return figures
 
 
+def sample_folders(folder, corner=CORNER):
+    """One bench's mismatch sample runs at the corner, in sample order."""
+    pattern = re.compile(rf"{re.escape(corner)}_sample_(\d+)")
+    runs = [entry for entry in Path(folder).iterdir() if pattern.fullmatch(entry.name)]
+    return sorted(runs, key=lambda entry: int(pattern.fullmatch(entry.name)[1]))
+
+
 def sample_runs(out, corner=CORNER):
     """Names of the mismatch sample runs, which every block bench must hold."""
-    pattern = re.compile(rf"{re.escape(corner)}_sample_(\d+)")
     found = {}
     for bench in modelbench.BLOCKS:
         folder = Path(out) / "spec" / bench
         if not folder.is_dir():
             raise MismatchError(f"{folder}: no such folder")
-        found[bench] = {entry.name for entry in folder.iterdir() if pattern.fullmatch(entry.name)}
+        found[bench] = [entry.name for entry in sample_folders(folder, corner)]
 
-    runs = set.union(*found.values())
+    runs = set().union(*found.values())
     for bench, names in found.items():
-        if names != runs:
-            raise MismatchError(f"the {bench} bench lacks {', '.join(sorted(runs - names))}")
+        if set(names) != runs:
+            raise MismatchError(f"the {bench} bench lacks {', '.join(sorted(runs - set(names)))}")
     if len(runs) < LEAST_SAMPLES:
         raise MismatchError(f"{out}: {len(runs)} samples at {corner}, at least {LEAST_SAMPLES} needed")
-    return sorted(runs, key=lambda name: int(pattern.fullmatch(name)[1]))
+    # every bench holds the same runs, so the first one's order is theirs
+    return found[modelbench.BLOCKS[0]]
 
 
 def wires_of(netlist):
@@ -320,11 +326,8 @@ def transistor_samples(out, corner=CORNER):
     folder = Path(out) / "spec" / "ac"
     if not folder.is_dir():
         return [], []
-    pattern = re.compile(rf"{re.escape(corner)}_sample_(\d+)")
-    runs = sorted((entry for entry in folder.iterdir() if pattern.fullmatch(entry.name)),
-                  key=lambda entry: int(pattern.fullmatch(entry.name)[1]))
     results, void = [], []
-    for run in runs:
+    for run in sample_folders(folder, corner):
         log = run / "command.log"
         figures = modelbench.figures_of(log.read_text(errors="replace")) if log.is_file() else {}
         if all(name in figures for name in FIGURES):

@@ -272,7 +272,8 @@ def figures(board, frequency=None):
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
-def _integral(values, frequency):
+def integral(values, frequency):
+    """Trapezoid integral of values over frequency."""
     return float(np.sum((values[1:] + values[:-1]) * np.diff(frequency)) / 2)
 
 
@@ -306,11 +307,11 @@ def noise(board, start_hz=1e6, stop_hz=20e6, points=1901):
     densities["rl"] = kt4 / instances["rl"]["ohm"] * abs(across) ** 2
 
     total = sum(densities.values())
-    rms = {name: math.sqrt(_integral(density, frequency)) / passband for name, density in densities.items()}
+    rms = {name: math.sqrt(integral(density, frequency)) / passband for name, density in densities.items()}
     return {
         "frequency": frequency,
         "input_density": np.sqrt(total) / passband,
-        "input_rms": math.sqrt(_integral(total, frequency)) / passband,
+        "input_rms": math.sqrt(integral(total, frequency)) / passband,
         "share_rms": rms,
     }
 

@@ -73,8 +73,13 @@ def run_blocks(folder, header, netlist):
         place = folder / name
         place.mkdir(exist_ok=True)
         results[name] = figures_of(run_deck(place, name, block_deck(name, header, netlist)))
-    results["gm_sweep"] = read_table(folder / "gm_cell" / "gm_sweep.txt", ["frequency", "gm_re", "gm_im"], least_rows=8)
+    results["gm_sweep"] = read_gm_sweep(folder / "gm_cell")
     return results
+
+
+def read_gm_sweep(run):
+    """The gm_cell bench's Gm against frequency, from its run folder."""
+    return read_table(Path(run) / "gm_sweep.txt", ["frequency", "gm_re", "gm_im"], least_rows=8)
 
 
 # ----------------------------------------------------------------------------

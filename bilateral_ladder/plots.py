@@ -87,8 +87,7 @@ def read_response(folder):
 
 
 def _rms(density, frequency):
-    power = density ** 2
-    return math.sqrt(float(np.sum((power[1:] + power[:-1]) * np.diff(frequency)) / 2))
+    return math.sqrt(model.integral(density ** 2, frequency))
 
 
 def read_noise(folder):
