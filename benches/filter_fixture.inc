@@ -2,13 +2,15 @@
 * filter_fixture.inc    supplies, bias, pins and loads of lpf_top
 * ============================================================================
 * The bench defines the input sources (nodes in_p_src, in_n_src) at the
-* common mode vincm, and the power-down drive (node pd_drive).
+* common mode vincm, and the power-down drive (node pd_drive). The trim
+* search sets seeded to 1 while the nodesets of a settled run hold.
 
 .include ../circuits/lpf_top.spice
 
 .param code         = 3
 .param vincm        = 1.65
 .param supply_start = {vdd}
+.param seeded       = 0
 .csparam corner_vdd = {vdd}
 
 * ----------------------------------------------------------------------------

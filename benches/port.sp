@@ -68,12 +68,16 @@ xcap  cap_top 0 t0 t1 t2 0  trim_cap  cnom={cnode} cpar={cpar_c}
 optran 0 0 0 2n 3u 0
 alterparam code=3
 reset
-ac lin 1 5e6 5e6
+* one sweep on one operating point: 5 MHz, 11.5 MHz (unused) and 18 MHz
+ac lin 3 5e6 18e6
+let port_meter = i(vmeter_n) - i(vmeter_p)
+let port_va = v(a)
+let port_cap = i(vcap)
 let port_w = 2*pi*5e6
-let port_gm = mag(i(vmeter_n) - i(vmeter_p))/2
-let port_y = 1/v(a) - 1/2k
+let port_gm = mag(port_meter[0])/2
+let port_y = 1/port_va[0] - 1/2k
 let port_l = -1/(port_w*imag(port_y))
-let port_c = -imag(i(vcap))/port_w
+let port_c = -imag(port_cap[0])/port_w
 let port_l_expected = (port_c/2)/port_gm^2
 let gm_us = 1e6*port_gm
 let l_uh = 1e6*port_l
@@ -81,8 +85,7 @@ let cl_pf = 1e12*port_c/2
 let l_error_pct = 100*abs(port_l/port_l_expected - 1)
 print gm_us l_uh cl_pf l_error_pct
 
-ac lin 1 18e6 18e6
-let port_y3 = 1/v(a) - 1/2k
+let port_y3 = 1/port_va[2] - 1/2k
 let q_code3 = -imag(port_y3)/real(port_y3)
 print q_code3
 

@@ -7,6 +7,13 @@
 * neighbour towards 24 MHz are run. The nearest of them is kept, and the
 * circuit is left at that code, at the corner's supply and temperature.
 * Every code runs in this one session, so a mismatch sample keeps its die.
+*
+* Each code's operating point is a Newton solution from the nodesets that
+* the filter benches write from a settled run at code 3 (fixture.py). A
+* deck run without them falls back to the 3 us transient operating point.
+* The corner's own operating point stays the 3 us transient one of the
+* [spice] init, from rest, so the benches' figures are those of a search
+* that took a transient operating point for every code.
 
 .control
 set corner_vdd = "$&corner_vdd"
@@ -14,12 +21,21 @@ set trim_best = 3
 set trim_best_error = 1e30
 set trim_next = 3
 set trim_tried = ""
+let trim_done = vector(8)*0
 
 repeat 3
+  * a code already run gives the same estimate again
+  if trim_done[$trim_next] > 0
+    break
+  end
+  let trim_done[$trim_next] = 1
+
   alterparam code=$trim_next
   alterparam vdd=3.3
+  alterparam seeded=1
   reset
   option temp=27
+  optran 1 0 0 2n 3u 0
   ac dec 40 1e6 60e6
   let trim_gain = vdb(outp, outn)
   meas ac trim_ref find trim_gain at=1e6
@@ -57,7 +73,13 @@ repeat 3
   end
 end
 
+* A transient operating point starts from the nodesets, so they are set to
+* 0 V for the corner's. Every reset takes the noopiter and gmin settings of
+* the start-up file, but the step and length of the last optran command, so
+* the [spice] init line is given again here.
 alterparam code=$trim_best
 alterparam vdd=$corner_vdd
+alterparam seeded=0
 reset
+optran 0 0 0 2n 3u 0
 .endc

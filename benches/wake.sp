@@ -27,15 +27,15 @@ alterparam pd_start=$corner_vdd
 * the powered-down start with the held nodes needs a finer transient op
 optran 0 0 0 2n 3u 0
 reset
-tran 0.5n 3.02u 0 0.5n
+tran 0.5n 2.52u 0 1n
 
 let wake_out = v(outp) - v(outn)
 let wake_sin = wake_out*sin(2*pi*5e6*time)
 let wake_cos = wake_out*cos(2*pi*5e6*time)
 meas tran wake_s1 integ wake_sin from=1.52u to=1.72u
 meas tran wake_c1 integ wake_cos from=1.52u to=1.72u
-meas tran wake_s2 integ wake_sin from=2.82u to=3.02u
-meas tran wake_c2 integ wake_cos from=2.82u to=3.02u
+meas tran wake_s2 integ wake_sin from=2.32u to=2.52u
+meas tran wake_c2 integ wake_cos from=2.32u to=2.52u
 let wake_early   = sqrt(wake_s1^2 + wake_c1^2)
 let wake_settled = sqrt(wake_s2^2 + wake_c2^2)
 let error_db = abs(20*log10(wake_early/wake_settled))

@@ -1,6 +1,12 @@
 # ============================================================================
-# fixture.py    filter fixture and ngspice run of the command benches
+# fixture.py    filter fixture and ngspice runs of the filter benches
 # ============================================================================
+# Newton alone finds no operating point of the filter from rest, because of
+# the gyrators' high DC gain, but it converges at once from the nodes of a
+# settled run. Each filter bench therefore runs twice: a short transient
+# operating point at code 3, 27 C and 3.3 V whose node voltages are written
+# out, and then the bench itself with them as nodesets, so that every code
+# of the trim search costs one Newton solution instead of a 3 us transient.
 
 import re
 import subprocess
@@ -8,6 +14,20 @@ from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 ERRORS = re.compile(r"^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted", re.M)
+SETTLED = "settled_27c.ic"
+NODE = re.compile(r"^\.ic v\(([^)\s]+)\) = (\S+)$")
+
+# The settled run only has to land inside Newton's reach, so it is far
+# shorter and coarser than the corner's own 3 us operating point.
+SETTLE = [
+    "alterparam code=3",
+    "alterparam vdd=3.3",
+    "reset",
+    "option temp=27",
+    "optran 0 0 0 20n 500n 0",
+    "op",
+    f"wrnodev {SETTLED}",
+]
 
 
 class BenchError(RuntimeError):
@@ -26,7 +46,55 @@ def fixture(header, netlist):
     ]
 
 
-def trimmed_ac(header, netlist, title, response):
+# ----------------------------------------------------------------------------
+# Settled run and nodesets
+# ----------------------------------------------------------------------------
+
+def nodesets(settled):
+    """Nodeset lines from the .ic lines that wrnodev wrote.
+
+    Each is scaled by the parameter seeded, because a transient operating
+    point starts from the nodesets as well, and the corner's own must start
+    from rest as before.
+    """
+    lines = []
+    for line in settled.splitlines():
+        match = NODE.match(line.strip())
+        if not match:
+            continue
+        try:
+            float(match[2])
+        except ValueError:
+            raise BenchError(f"settled voltage of {match[1]} is not a number: {match[2]}") from None
+        lines.append(f".nodeset v({match[1]}) = {{seeded*{match[2]}}}")
+    if not lines:
+        raise BenchError("the settled run wrote no node voltages")
+    return lines
+
+
+def settle(folder, circuit):
+    """Nodesets of the circuit settled at code 3, 27 C and 3.3 V.
+
+    circuit holds the deck's title and element lines, without control
+    blocks or .end.
+    """
+    (folder / SETTLED).unlink(missing_ok=True)
+    run_deck(folder, "settle", "\n".join([*circuit, ".control", *SETTLE, ".endc", ".end"]) + "\n")
+    if not (folder / SETTLED).is_file():
+        raise BenchError(f"wrnodev wrote no {SETTLED}; see {folder / 'settle.log'}")
+    return nodesets((folder / SETTLED).read_text())
+
+
+def trimmed(folder, circuit):
+    """The circuit, its nodesets and the trim search, ready for the bench's control lines."""
+    return [*circuit, *settle(folder, circuit), (BENCHES / "trim_search.ctl").read_text()]
+
+
+# ----------------------------------------------------------------------------
+# Trimmed AC response
+# ----------------------------------------------------------------------------
+
+def trimmed_ac(folder, header, netlist, title, response):
     """Deck lines up to the AC sweep at the searched code, written to response.
 
     The trim search leaves the circuit at the code found, at the corner's
@@ -34,9 +102,7 @@ def trimmed_ac(header, netlist, title, response):
     response and the code is echoed. The caller closes the control block.
     """
     return [
-        f"* {title}",
-        *fixture(header, netlist),
-        (BENCHES / "trim_search.ctl").read_text(),
+        *trimmed(folder, [f"* {title}", *fixture(header, netlist)]),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -53,6 +119,10 @@ def ac_sweep(response):
         f"wrdata {response} gain",
     ]
 
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
 
 def run_deck(folder, name, text):
     """Write name.sp in folder, run it there and keep its log in name.log.

@@ -222,7 +222,7 @@ def parameters(figures, wires, code, temp_c):
 # Whole filter
 # ----------------------------------------------------------------------------
 def filter_deck(header, netlist, folder):
-    lines = trimmed_ac(header, netlist, "model bench: lpf_top at the searched code and at code 7",
+    lines = trimmed_ac(folder, header, netlist, "model bench: lpf_top at the searched code and at code 7",
                        f"{folder}/response_trimmed.txt")
     return "\n".join([
         *lines,
@@ -248,7 +248,7 @@ def compare(folder, header, netlist, temp_c):
 
     # the filter's runs take twice as long as the blocks', so both go at once
     with ThreadPoolExecutor(max_workers=2) as pool:
-        filter_run = pool.submit(run_deck, folder, "filter", filter_deck(header, netlist, folder))
+        filter_run = pool.submit(lambda: run_deck(folder, "filter", filter_deck(header, netlist, folder)))
         block_runs = pool.submit(run_blocks, folder, header, netlist)
         figures, filter_output = block_runs.result(), filter_run.result()
     wires = wiring(Path(netlist).read_text(), (CIRCUITS / "lpf_top.spice").read_text())

@@ -100,7 +100,7 @@ def read_noise(folder):
     _covers(path, "frequency", frequency, NOISE_BAND_HZ, "Hz")
     _within(path, "inoise_spectrum", density, DENSITY_RANGE_V, "V/rtHz")
 
-    log = folder / "run.log"
+    log = folder / "noise.log"
     if not log.is_file():
         raise PlotError(f"{log}: no such file")
     printed = PRINTED.findall(log.read_text(errors="replace"))

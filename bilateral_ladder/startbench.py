@@ -14,7 +14,7 @@ import re
 import sys
 from pathlib import Path
 
-from .fixture import BENCHES, BenchError, fixture, run_deck
+from .fixture import BenchError, fixture, run_deck, trimmed
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
@@ -77,9 +77,8 @@ def measure(start, at):
 
 def settle_deck(header, netlist, folder):
     return "\n".join([
-        "* cmfb_start: trim search, settled node voltages, power-on start",
-        *fixture(header, netlist),
-        (BENCHES / "trim_search.ctl").read_text(),
+        *trimmed(folder, ["* cmfb_start: trim search, settled node voltages, power-on start",
+                          *fixture(header, netlist)]),
         ".control",
         "echo trim_code = $trim_best",
         "",

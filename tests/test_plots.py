@@ -164,12 +164,12 @@ def test_noise_swapped_columns(runs):
 
 
 def test_noise_without_printed_figure(runs):
-    (runs["noise"] / "tt" / "run.log").write_text("trim_code = 3\n")
+    (runs["noise"] / "tt" / "noise.log").write_text("trim_code = 3\n")
     with pytest.raises(plots.PlotError, match="vn_in_uvrms"):
         plots.read_noise(runs["noise"] / "tt")
 
 
-@pytest.mark.parametrize("name", ["noise_density.txt", "run.log"])
+@pytest.mark.parametrize("name", ["noise_density.txt", "noise.log"])
 def test_noise_missing_file(runs, name):
     (runs["noise"] / "ss_hot" / name).unlink()
     with pytest.raises((TableError, plots.PlotError), match=name):

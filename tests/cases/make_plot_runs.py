@@ -5,7 +5,7 @@
 # The model runs hold the ideal ladder of ideal_ladder.json with gm_cell
 # noise and cubic terms added, at a different code per corner, and its
 # response as the model bench writes it. The noise runs hold the model's
-# spectrum in V/rtHz on the bench's grid with a run.log that prints its
+# spectrum in V/rtHz on the bench's grid with a noise.log that prints its
 # integral. The wake run is a 5 MHz, 60 mV tone that rises after PD falls
 # at 20 ns. The two-tone run holds 4.5 and 5.5 MHz at 37.5 mV peak each with
 # a 3.5 MHz product 80 dB below them, 6 us on the bench's 0.5 ns grid. The
@@ -68,7 +68,7 @@ def write_runs(folder):
         table(place / "noise_density.txt", ("frequency", "inoise_spectrum"), (frequency, density))
         power = density ** 2
         uvrms = 1e6 * np.sqrt(np.sum((power[1:] + power[:-1]) * np.diff(frequency)) / 2)
-        (place / "run.log").write_text(f"trim_code = {CORNERS[corner]}\nvn_in_uvrms = {uvrms:.10e}\n")
+        (place / "noise.log").write_text(f"trim_code = {CORNERS[corner]}\nvn_in_uvrms = {uvrms:.10e}\n")
 
     # wake run
     places["wake"].mkdir(parents=True)
