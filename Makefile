@@ -16,7 +16,7 @@ CROSSING_BENCHES := gm_cell bias_gen trim_cap sf_buf ctrl gm_loop cmfb_loop port
 CROSSING_CORNERS := ff_hot_3v0 ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs \
                     $(foreach corner,$(CORNERS),$(corner)_cm1v5 $(corner)_cm1v8)
 
-.PHONY: all check test signoff corners crossings noise-split model-runs hd3-levels two-tone spectra mismatch plots layout layout-rules plot clean
+.PHONY: all check test signoff corners crossings noise-split model-runs hd3-levels two-tone spectra mismatch plots bench-times layout layout-rules plot clean
 
 # ----------------------------------------------------------------------------
 # Main job: every bench at tt, then the results table
@@ -36,11 +36,18 @@ test: $(SETUP)
 # Every configuration runs, even after one has failed, and any failure fails.
 # They run side by side, each into a log of its own that is printed after
 # all have ended: the drawn inductor's runs wait mostly on one long port
-# run at ss_cold, and the filter's runs fill the cores meanwhile.
+# run at ss_cold, and the filter's runs fill the cores meanwhile. The two
+# share the cores rather than take all of them each, because a run's CPU
+# time grows by up to half when more runs than cores compete.
+CORES      := $(shell nproc)
+SIDE_JOBS  := $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
+MAIN_JOBS  := $(shell echo $$(( $(CORES) - $(SIDE_JOBS) > 0 ? $(CORES) - $(SIDE_JOBS) : 1 )))
+
 signoff: $(SETUP)
 	@mkdir -p build; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	    jobs=$(MAIN_JOBS); case $$config in */fl_ind.toml) jobs=$(SIDE_JOBS);; esac; \
+	    signoff run $$config -j $$jobs > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
@@ -148,6 +155,26 @@ plots: model-runs two-tone
 	$(PYTHON) -m bilateral_ladder.plots --model $(MODEL_RUNS)/spec/model --noise $(PLOT_RUNS)/noise/spec/noise \
 	    --wake $(PLOT_RUNS)/wake/spec/wake/tt --two-tone $(TWO_TONE)/spec/two_tone/tt_tone_peak_0.0375 --out doc
 	$(MAKE) --no-print-directory plot
+
+# ----------------------------------------------------------------------------
+# Bench cost
+# ----------------------------------------------------------------------------
+# One run of each bench at tt, one after another, with the CPU time that
+# bash's time gives for it (ngspice and the bench's own Python), for the
+# datasheet's table of bench times. Run it on an idle machine: the same run
+# takes up to half as long again when every core is busy.
+BENCH_TIMES  := build/bench_times
+TIMED_BENCHES := $(addprefix ladder:,$(BENCHES) model gm_cell bias_gen trim_cap sf_buf ctrl ladder_loads) fl_ind:port
+
+bench-times: SHELL := /bin/bash
+bench-times: $(SETUP) layout
+	@mkdir -p $(BENCH_TIMES); echo "config bench wall_s user_s" > $(BENCH_TIMES)/times.txt; \
+	for entry in $(TIMED_BENCHES); do \
+	    config=$${entry%%:*}; bench=$${entry##*:}; TIMEFORMAT="$$config $$bench %R %U"; \
+	    { time signoff sim signoff/$$config.toml $$bench --corner tt --samples 0 \
+	        --out $(BENCH_TIMES)/$$config.$$bench > $(BENCH_TIMES)/$$config.$$bench.log 2>&1; } \
+	        2>> $(BENCH_TIMES)/times.txt || { echo "$$config $$bench failed"; exit 1; }; \
+	done; cat $(BENCH_TIMES)/times.txt
 
 # ----------------------------------------------------------------------------
 # Drawn floating inductor

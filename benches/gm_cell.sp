@@ -3,6 +3,9 @@ gm_cell bench: Gm, output impedance, HD3, noise and supply current
 * gm_cell.sp    lone transconductor in the filter's conditions
 * ============================================================================
 
+* KLU does not serve .noise
+.options sparse
+
 .include ../circuits/gm_cell.spice
 
 .param vincm = 1.65
@@ -49,14 +52,14 @@ set num_threads=1
 * the lone cell settles only with a finer transient op
 optran 0 0 0 2n 3u 0
 
-* Gm and input capacitance
-ac lin 1 1meg 1meg
-let gm_us = 1e6*mag(i(vmp)-i(vmn))/mag(2*(v(inp)-v(inn)))
-print gm_us
-* Gm over the band, for the model's fit of the local loop's lead and lag
+* Gm over the band, for the model's fit of the local loop's lead and lag,
+* and Gm at its first point, 1 MHz
 ac dec 20 1meg 60meg
 let gm_re = real((i(vmp)-i(vmn))/(2*(v(inp)-v(inn))))
 let gm_im = imag((i(vmp)-i(vmn))/(2*(v(inp)-v(inn))))
+let gm_at = 1e6*mag(i(vmp)-i(vmn))/mag(2*(v(inp)-v(inn)))
+let gm_us = gm_at[0]
+print gm_us
 set wr_singlescale
 set wr_vecnames
 wrdata gm_sweep.txt gm_re gm_im
@@ -67,11 +70,11 @@ print cin_ff
 * output impedance of outp
 alter vid acmag=0
 alter vmp acmag=1
-ac lin 1 100k 100k
-let rout_kohm = 1e-3/real(-i(vmp))
+ac lin 3 100k 5meg
+let out_current = -i(vmp)
+let rout_kohm = 1e-3/real(out_current[0])
 print rout_kohm
-ac lin 1 5meg 5meg
-let cout_ff = 1e15*imag(-i(vmp))/(2*pi*5e6)
+let cout_ff = 1e15*imag(out_current[2])/(2*pi*5e6)
 print cout_ff
 alter vmp acmag=0
 alter vid acmag=1
@@ -85,7 +88,7 @@ let in_noise_nv = 1e9*inoise_spectrum
 print in_noise_nv
 
 * HD3 and supply current over ten whole cycles after 1 us of settling
-tran 0.5n 3u 1u 0.5n
+tran 0.5n 3u 1u 1n
 linearize
 let nwin = 2000
 let t = time[0,nwin-1]

@@ -54,18 +54,21 @@ set num_threads=1
 optran 0 0 0 2n 3u 0
 
 * resistance and end capacitance at 20 MHz
-ac lin 1 100k 100k
-let rs_ohm = real(1/i(vrsm))
-let rl_ohm = real(1/i(vrlm))
+ac lin 200 100k 20meg
+let near_rs = i(vrs)
+let far_rs = i(vrsm)
+let near_rl = i(vrl)
+let far_rl = i(vrlm)
+let cmfb_y = i(vmcp)/v(sense_p)
+let rs_ohm = real(1/far_rs[0])
+let rl_ohm = real(1/far_rl[0])
 print rs_ohm rl_ohm
-ac lin 1 20meg 20meg
-let rs_end_ff = 1e15*imag(-i(vrs) - i(vrsm))/(2*pi*20e6)
-let rl_end_ff = 1e15*imag(-i(vrl) - i(vrlm))/(2*pi*20e6)
+let rs_end_ff = 1e15*imag(-near_rs[199] - far_rs[199])/(2*pi*20e6)
+let rl_end_ff = 1e15*imag(-near_rl[199] - far_rl[199])/(2*pi*20e6)
 print rs_end_ff rl_end_ff
 
 * CMFB input capacitance per node of pair C at 18 MHz
-ac lin 1 18meg 18meg
-let cmfb_cin_ff = 1e15*imag(i(vmcp)/v(sense_p))/(2*pi*18e6)
+let cmfb_cin_ff = 1e15*imag(cmfb_y[179])/(2*pi*18e6)
 print cmfb_cin_ff
 .endc
 

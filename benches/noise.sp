@@ -8,6 +8,9 @@ noise bench: input-referred noise of lpf_top, 1 to 20 MHz
 * then taken from the noise analysis itself, which needs no operating point
 * of its own.
 
+* KLU does not serve .noise
+.options sparse
+
 .include filter_fixture.inc
 
 vin_p     in_p_src  0  dc {vincm} ac 0.5

@@ -3,6 +3,9 @@ noise_split bench: per-device output noise of lpf_top, 1 to 20 MHz
 * noise_split.sp    integrated noise of every device, trimmed code
 * ============================================================================
 
+* KLU does not serve .noise
+.options sparse
+
 .include filter_fixture.inc
 
 vin_p     in_p_src  0  dc {vincm} ac 0.5

@@ -3,6 +3,9 @@ sf_buf bench: gain, bandwidth, input capacitance, HD3, supply current
 * sf_buf.sp    source follower into 2 pF
 * ============================================================================
 
+* KLU does not serve .noise
+.options sparse
+
 .include ../circuits/sf_buf.spice
 .include ../circuits/bias_gen.spice
 
@@ -47,7 +50,7 @@ echo noise_in_nv = $&noise_in_nv
 save in out src i(vdd) i(vddpd) i(vin)
 
 * tone, 5 MHz, 80 mVpp
-tran 0.1n 2.2u 0 0.1n
+tran 0.1n 2.2u 0 0.5n
 linearize v(out) i(vdd) i(vddpd)
 let window = time ge 0.2u
 let outw = v(out)*window

@@ -26,7 +26,8 @@ def split_deck(text, header, netlist):
     """The deck's circuit lines and the lines from the trim search on.
 
     The netlist is included first and the header last, so that a corner's
-    own parameters override the deck's.
+    own parameters override the deck's. The deck's own .options lines are
+    given again after the header, so that they override its options.
     """
     lines = text.splitlines()
     searches = [index for index, line in enumerate(lines) if TRIM_SEARCH.match(line)]
@@ -38,7 +39,8 @@ def split_deck(text, header, netlist):
     title = lines[0]
     body = [f'.include "{BENCHES}/filter_fixture.inc"' if FIXTURE.match(line) else line
             for line in lines[1:searches[0]]]
-    circuit = [title, f'.include "{netlist}"', *body, f'.include "{header}"']
+    options = [line for line in body if line.lower().startswith(".option")]
+    circuit = [title, f'.include "{netlist}"', *body, f'.include "{header}"', *options]
     return circuit, lines[searches[0] + 1:]
 
 

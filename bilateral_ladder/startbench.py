@@ -90,7 +90,7 @@ def settle_deck(header, netlist, folder):
         "* every node from 0 V, supply ramped over 1 us",
         "alterparam supply_start=0",
         "reset",
-        "tran 1n 2.05u uic",
+        "tran 2n 2.05u uic",
         *measure("poweron", "2u"),
         ".endc",
         ".end",
@@ -200,7 +200,7 @@ def rails_deck(header, netlist, code, vdd, ic_lines):
     for start, level in (("vdd", vdd), ("vss", 0)):
         # Newton and its stepping honour .ic; the transient fallback would not
         lines += ["", f"alterparam start_level={level}", "reset", "optran 1 1 1 2n 3u 0",
-                  "tran 10p 1.05u 0 1n", *measure(start, "1u")]
+                  "tran 10p 1.05u 0 2n", *measure(start, "1u")]
     return "\n".join([*lines, ".endc", ".end"]) + "\n"
 
 

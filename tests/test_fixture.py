@@ -110,6 +110,11 @@ def test_deck_splits_at_its_trim_search():
     assert rest == [".control", "tran 0.5n 4u 0 0.5n", ".endc", ".end"]
 
 
+def test_deck_options_follow_the_header():
+    circuit, _ = split_deck(DECK.replace(".param tone_peak", ".options sparse\n.param tone_peak"), "h", "n")
+    assert circuit[-2:] == ['.include "h"', ".options sparse"]
+
+
 def test_deck_without_one_trim_search_fails():
     with pytest.raises(BenchError, match="0 times"):
         split_deck(DECK.replace(".include trim_search.ctl\n", ""), "h", "n")
