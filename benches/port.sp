@@ -68,7 +68,8 @@ xcap  cap_top 0 t0 t1 t2 0  trim_cap  cnom={cnode} cpar={cpar_c}
 optran 0 0 0 2n 3u 0
 alterparam code=3
 reset
-* one sweep on one operating point: 5 MHz, 11.5 MHz (unused) and 18 MHz
+* one sweep on one operating point: 5 MHz, 11.5 MHz (unused) and 18 MHz;
+* a linear sweep of two points gives ngspice one point only
 ac lin 3 5e6 18e6
 let port_meter = i(vmeter_n) - i(vmeter_p)
 let port_va = v(a)

@@ -20,8 +20,14 @@ set corner_vdd = "$&corner_vdd"
 set trim_best = 3
 set trim_best_error = 1e30
 set trim_next = 3
-set trim_tried = ""
 let trim_done = vector(8)*0
+
+alterparam code=3
+alterparam vdd=3.3
+alterparam seeded=1
+reset
+option temp=27
+optran 1 0 0 2n 3u 0
 
 repeat 3
   * a code already run gives the same estimate again
@@ -30,12 +36,13 @@ repeat 3
   end
   let trim_done[$trim_next] = 1
 
-  alterparam code=$trim_next
-  alterparam vdd=3.3
-  alterparam seeded=1
-  reset
-  option temp=27
-  optran 1 0 0 2n 3u 0
+  * the code's pins are set in place, because a reset costs a parse of the deck
+  let trim_bit0 = 3.3*($trim_next - 2*floor($trim_next/2))
+  let trim_bit1 = 3.3*(floor($trim_next/2) - 2*floor($trim_next/4))
+  let trim_bit2 = 3.3*floor($trim_next/4)
+  alter vtrim0 dc = $&trim_bit0
+  alter vtrim1 dc = $&trim_bit1
+  alter vtrim2 dc = $&trim_bit2
   ac dec 40 1e6 60e6
   let trim_gain = vdb(outp, outn)
   meas ac trim_ref find trim_gain at=1e6
@@ -43,7 +50,6 @@ repeat 3
   meas ac trim_f3 when trim_gain=trim_level fall=1
   let trim_error = abs(trim_f3 - 24e6)
   echo trim_search code $trim_next f3 $&trim_f3
-  set trim_tried = "$trim_tried $trim_next"
   if trim_error < $trim_best_error
     set trim_best_error = "$&trim_error"
     set trim_best = $trim_next

@@ -18,16 +18,11 @@ SETTLED = "settled_27c.ic"
 NODE = re.compile(r"^\.ic v\(([^)\s]+)\) = (\S+)$")
 
 # The settled run only has to land inside Newton's reach, so it is far
-# shorter and coarser than the corner's own 3 us operating point.
-SETTLE = [
-    "alterparam code=3",
-    "alterparam vdd=3.3",
-    "reset",
-    "option temp=27",
-    "optran 0 0 0 20n 500n 0",
-    "op",
-    f"wrnodev {SETTLED}",
-]
+# shorter and coarser than the corner's own 3 us operating point. Its
+# supply and temperature follow the corner's header, so that they hold
+# without a reset.
+SETTLE_CIRCUIT = [".param vdd = 3.3", ".temp 27"]
+SETTLE = ["optran 0 0 0 20n 500n 0", "op", f"wrnodev {SETTLED}"]
 
 
 class BenchError(RuntimeError):
@@ -79,7 +74,7 @@ def settle(folder, circuit):
     blocks or .end.
     """
     (folder / SETTLED).unlink(missing_ok=True)
-    run_deck(folder, "settle", "\n".join([*circuit, ".control", *SETTLE, ".endc", ".end"]) + "\n")
+    run_deck(folder, "settle", "\n".join([*circuit, *SETTLE_CIRCUIT, ".control", *SETTLE, ".endc", ".end"]) + "\n")
     if not (folder / SETTLED).is_file():
         raise BenchError(f"wrnodev wrote no {SETTLED}; see {folder / 'settle.log'}")
     return nodesets((folder / SETTLED).read_text())

@@ -82,8 +82,6 @@ def settle_deck(header, netlist, folder):
         ".control",
         "echo trim_code = $trim_best",
         "",
-        "* the transient operating point in 2 ns steps failed here at ff_cold",
-        "optran 0 0 0 1n 3u 0",
         "tran 1n 100n",
         f"wrnodev {folder}/settled.ic",
         "",
