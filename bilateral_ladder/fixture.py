@@ -19,8 +19,8 @@ NODE = re.compile(r"^\.ic v\(([^)\s]+)\) = (\S+)$")
 
 # The settled run only has to land inside Newton's reach, so it is far
 # shorter and coarser than the corner's own 3 us operating point. Its
-# supply and temperature follow the corner's header, so that they hold
-# without a reset.
+# supply and temperature come after the corner's header, which they
+# override without a reset.
 SETTLE_CIRCUIT = [".param vdd = 3.3", ".temp 27"]
 SETTLE = ["optran 0 0 0 20n 500n 0", "op", f"wrnodev {SETTLED}"]
 

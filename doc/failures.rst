@@ -283,3 +283,46 @@ by the inductor in the passband. The sf_buf bench now takes its bias from
 bias_gen, and the model splits each cell's output noise into its
 differential part (Gm times the input-referred density) and the common
 rest. The model then gives 155.7 uVrms at tt (model bench at commit b3c7c58).
+
+26. Newton operating points at the corners
+==========================================
+
+Seeding Newton from the nodes of a settled run cut each code of the trim
+search from a 3 us transient to about 2 s, so the corner's own operating
+point was tried the same way. From the nodesets of a run settled at 27 C it
+failed at ss_cold and at ff_hot, and at ff_hot it failed even from the
+nodes of the corner's own 3 us transient. The bottom plates of switched-off
+trim units and the replica lines of bias_gen, switched off after the
+fast-settle shot, are held only by leakage at DC: the transient leaves them
+near 1.6 V, where DC puts them near 0 V, and Newton diverged from there.
+Leaving those nodes out of the nodesets let it converge, but no rule picks
+them out of an extraction. The trim search, at 27 C and 3.3 V, converged
+at all eight codes for the typical process with ten mismatch samples and
+for the slow and fast processes with two samples each, so only its codes
+take Newton solutions, and the corner keeps the 3 us transient, which
+leaves every figure as it was. These trials ran on copies of the func and
+ac decks before commit 8b320b7.
+
+27. Nodesets in a transient operating point
+===========================================
+
+With the settled nodesets in the deck, the corner's transient operating
+point stopped with "timestep too small" at tt. ngspice starts a transient
+operating point from the nodesets, as a start with uic does, while the
+devices' internal nodes, which wrnodev does not write, begin at 0 V. Each
+nodeset is now scaled by the parameter seeded, which the trim search sets
+to 1 and returns to 0 before the corner, so the corner starts from rest as
+before. A reset also takes noopiter, gmin and source stepping from the
+start-up file but keeps the step and length of the last optran command, so
+the search gives its optran line again after each reset.
+
+28. The PD-inverter fault and function_tt
+=========================================
+
+The PD-inverter fault was to move from the gain row, five runs of the ac
+bench, to function_tt, one run of func. On a patched copy, func at tt gave
+22.6 MHz, inside 21.6 to 26.4 MHz: with the holds closed the ladder loses
+its series inductors, and the RC response that is left crosses -3 dB near
+the same frequency. Its passband gain falls to -12.7 dB. func now has a
+second row of the project's own, function_gain_tt, at the gain row's limit
+of -10 dB, and the fault is aimed at it.

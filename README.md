@@ -117,6 +117,7 @@ The other targets are listed below.
 | `make mismatch` | the model over 1000 dies drawn from the block benches' mismatch samples at tt, beside the ac bench's own samples |
 | `make spectra` | two-tone spectra of the model and the transistors, and HD3 at 300, 600 and 1200 mVpp |
 | `make plots` | the datasheet's plots in doc/, from the model runs and runs of their own |
+| `make bench-times` | the CPU time of one run of each bench at tt, for the datasheet's table of bench times |
 
 `signoff/ladder.toml` signs off the filter and includes the specification's
 limits in `signoff/ladder.limits.toml`. `signoff/fl_ind.toml` signs off the
