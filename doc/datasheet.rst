@@ -155,9 +155,11 @@ model with the parameters of the same corner (the records run).
 
 .. image:: response_corners.png
 
-The -3 dB frequency at the middle code at tt (function_tt) is 23.72 MHz, the
-supply current at 3.3 V and 27 C is 3.51 mA at tt, and the power-down
-current at ff_hot is 0.126 uA (extracted, the same commit). The inductor's
+The -3 dB frequency at the middle code at tt (function_tt) is 23.72 MHz
+with a gain of -7.52 dB at 1 MHz (function_gain_tt), the supply current at
+3.3 V and 27 C is 3.51 mA at tt, and the power-down current at ff_hot is
+0.126 uA (extracted, the same commit). Section 11 lists the figures again
+after the benches were made cheaper, at tt, ss_cold and ff_hot. The inductor's
 Q is negative at ff_hot, where the local loops lag most, and stays open.
 
 The local loops do not include the drawn inductor, so their phase margins
@@ -592,7 +594,166 @@ gm_cell outputs            18 fF      10 fF
 a, b                       48, 38 fF  30 fF
 =========================  =========  ========
 
-11. Open rows
+11. Bench cost
+==============
+
+CI runs every row of both configurations at the five corners, the ac
+bench's ten mismatch samples at tt and the four planted faults, each of
+which reruns its row at every corner that the row holds. It must stay
+within 6,000 CPU-seconds of user time and 20 minutes on 8 cores, so that it
+also lands within the time limit on a machine of two cores.
+
+11.1 Operating points
+---------------------
+
+Newton finds no operating point of the whole filter from rest, so every
+analysis of the filter begins with 3 us of transient in 2 ns steps, which
+costs 17 to 25 s at tt. Each filter bench used to run four of them: the
+three codes of the trim search, at 27 C and 3.3 V, and the corner. Now a
+settled run first takes 500 ns of transient at code 3, 27 C and 3.3 V and
+writes every node voltage, and the bench's own run takes them as nodesets,
+from which Newton converges at every code of the search in about 2 s. The
+corner keeps its 3 us transient from rest, so each figure at the corner is
+the one that the search gave before (Design failures and their fixes,
+sections 26 and 27). The other changes are listed below.
+
+* KLU solves every deck without a noise analysis, about 15% faster than
+  Sparse 1.3, with the same printed figures in every bench but one
+  (section 11.2). The four decks with a noise analysis ask for Sparse
+  again.
+* The noise bench takes its 1 MHz gain from the noise analysis, whose input
+  source now drives both inputs through a mirrored source, instead of from
+  an AC run with an operating point of its own.
+* The port bench takes 5 and 18 MHz at code 3 from one sweep, and the
+  gm_cell and ladder_loads benches take several frequencies from one sweep
+  each.
+* hd3 settles for 1 us instead of 2 us before its ten cycles, in steps of up
+  to 1 ns. wake takes its settled amplitude at 2.32 us instead of 2.82 us,
+  in steps of up to 1 ns. idd averages 100 ns after the 3 us operating point
+  instead of 1 us after 1 us of transient. sf_buf's tone takes steps of up
+  to 0.5 ns, and cmfb_start's three starts and its operating point at the
+  corner take steps of up to 2 ns.
+* The PD-inverter fault is aimed at function_gain_tt, one run of func at
+  tt, rather than at the gain row's five runs of ac (Design failures and
+  their fixes, section 28).
+* ``make signoff`` gives the filter's configuration three quarters of the
+  cores and the drawn inductor's the rest (6 and 2 on 8 cores), instead of
+  all of them to each.
+
+The CPU time of one run of each bench at tt is listed below, before the
+changes (commit fbd4683) and after them (commit e708be3), with the number
+of runs that CI makes. Each pair ran one after the other, one run at a
+time, because the machine's speed drifts by up to 40% within an hour (the
+ac bench after the changes took 36 s and 51 s an hour apart). ``make
+bench-times`` repeats the "after" column on the current tree.
+
+=============  ======  =====  ======  =====  =================================================
+Bench          Before  Runs   After   Runs   Where the time goes after the changes
+               CPU s   in CI  CPU s   in CI
+=============  ======  =====  ======  =====  =================================================
+ac             117.5   20     48.5    15     settled run, search, corner operating point, AC
+func           36.1    1      27.5    2      corner operating point, AC
+hd3            197.3   5      69.7    5      as ac, then 3 us of tone in steps of 1 ns
+noise          123.9   5      40.5    5      as ac, then the noise analysis
+wake           167.0   5      75.0    5      as ac, powered-down operating point, 2.5 us tone
+idd            127.9   5      40.3    5      as ac, then 200 ns of transient
+pd             137.7   1      63.5    1      as ac, then 3 us of transient
+cmfb_start     210.0   5      102.4   5      as ac, power-on start, two rail starts
+model          197.8   10     103.5   10     four block benches beside the filter at two codes
+gm_loop        7.6     5      7.4     5      two AC runs of the lone cell
+cmfb_loop      14.2    10     12.9    10     two AC runs of the half ladder
+port           46.5    5      31.2    5      three operating points of the port circuit
+port (fl_ind)  46.3    10     46.1    10     as port, with signoff/fl_ind.toml
+gm_cell        32.6    0      22.4    0      run by the model bench
+sf_buf         24.4    0      10.2    0      run by the model bench
+trim_cap       11.6    0      11.8    0      run by the model bench
+ladder_loads   9.9     0      4.3     0      run by the model bench
+bias_gen       10.1    0      10.2    0      no row
+ctrl           2.3     0      2.3     0      no row
+Total in CI    9509           4305
+=============  ======  =====  ======  =====  =================================================
+
+Before the changes, ngspice's analysis timer, read after each analysis in a
+copy of each deck at tt, put 19 to 25 s on every 3 us operating point of
+the filter and about 1 s on each AC sweep of the search. In that run the
+four operating points of ac and their sweeps took 98 of its 103 s, hd3
+spent another 73 s on its 4 us tone and cmfb_start 53 s on its power-on
+start, and the model bench's four block benches take about 78 s (table). After them, the settled run takes about 12 s
+and the three codes of the search about 7 s, beside 17 to 25 s for the
+corner's own operating point. The total is the sum of each bench's runs in
+CI times its CPU time at tt, so it leaves out the other corners' spread,
+the layout checks and the tests.
+
+11.2 Figures
+------------
+
+The figures that the changed benches print were compared at tt, ss_cold
+and ff_hot, before (commit fbd4683) and after (commit 89ff320, which
+differs from e708be3 in the trim search's own steps only), as listed in the
+following table (extracted). The ac, noise, port, func, pd, gm_loop and
+cmfb_loop figures, the trim codes and the model's -3 dB errors are the
+same to the printed digits.
+
+==========================  =====  ========  ========  ========  ========  ========  ========
+Figure                      Unit   tt        tt        ss_cold   ss_cold   ff_hot    ff_hot
+                                   before    after     before    after     before    after
+==========================  =====  ========  ========  ========  ========  ========  ========
+HD3, 5 MHz, 300 mVpp        dBc    -77.524   -77.487   -83.515   -83.459   -63.698   -63.658
+Wake error at 1.5 us        dB     1.24e-5   1.42e-5   9.10e-5   8.96e-5   1.69e-5   1.84e-5
+Supply current              mA     3.5073    3.5082    3.4745    3.4755    3.5437    3.5445
+CMFB error after enable     mV     2.793     2.792     6.728     6.727     2.160     2.160
+Model HD3                   dBc    -76.408   -76.409   -82.270   -82.269   -62.636   -62.639
+==========================  =====  ========  ========  ========  ========  ========  ========
+
+The supply current is that of the idd row, at 3.3 V and 27 C with the
+corner's process. The model's HD3 moves with the gm_cell bench's coarser
+steps, and the CMFB error with cmfb_start's.
+
+Every figure stays within the bounds that the change allowed: 0.1% on the
+-3 dB frequency, 0.01 dB on ripple, attenuation and the wake error, 1 dB
+on HD3, 0.5% on noise and supply current, and 0.5 degree on the phase
+margins. The CI run of section 11.3 gives at all five corners the
+response, noise, wake, supply-current, inductance and model figures of
+section 4 to their printed digits. HD3 at ff_cold reads -77.9 dBc against
+-78.0 dBc there, the CMFB error at ff_cold 2.39 mV against 2.42 mV, and the
+CMFB phase margins 0.1 degree below section 4's older figures at tt, ss_hot
+and ff_cold, as the cmfb_loop bench already gave at commit fbd4683.
+
+The starts begin where they did. The wake bench's record at tt after the
+search's change (commit 8b320b7) matched the one before byte for byte, so
+it starts from the same powered-down operating point, and its shorter
+record moves the error by less than 2e-6 dB. cmfb_start's started nodes
+begin within 37 to 56 mV of their rails at the five corners (the CI run),
+against 40 to 43 mV before at tt, ss_cold and ff_hot, inside the bench's
+own check of 100 mV, and its errors at 1 us are those of before within
+0.01 mV at those three corners.
+
+The port bench of signoff/fl_ind.toml now gives the inductance error of
+the filter's configuration, 3.51% at tt instead of 3.49%: with Sparse 1.3
+its drawn CL alone read 3.379 pF in that configuration, and 3.375 pF in the
+filter's, where both solvers read 3.375 pF. The difference was not traced
+further; the row allows 5%.
+
+11.3 CI
+-------
+
+``time bash .ci/run`` on a clean clone of commit 2f96cfc, with an empty
+HOME and CI set, passed in 671 s (11 min 11 s) of wall time with 4,028
+CPU-seconds of user time on 8 cores, against 31 min 46 s and 12,600
+CPU-seconds before the changes. The 225 tests passed, and both
+configurations ended SIGNOFF PASS with every row and fault of before:
+fl_ind with DRC, LVS, extraction, its two rows and the layout fault, and
+the filter with its 18 rows (function_gain_tt is new) and its three
+faults, each caught. The clone had no copy of the shared documents beside
+it, so signoff's own comparison with the locked limits had nothing to
+compare; both limits files were compared with the locked copies by diff
+and are the same. hd3, noise, wake, idd and pd are now command benches,
+so signoff takes their figures as printed, as it already did for ac,
+cmfb_start and model. Because a bench's CPU time drifts by up to 40% on
+this machine, the run leaves about a third of the 6,000 CPU-seconds as
+margin.
+
+12. Open rows
 =============
 
 Every row of the specification is built. The items below are open and
