@@ -246,7 +246,7 @@ def compare(folder, header, netlist, temp_c):
     for name in ("response_trimmed.txt", "response_full.txt"):
         (folder / name).unlink(missing_ok=True)
 
-    # the filter's runs take twice as long as the blocks', so both go at once
+    # the filter's runs take about as long as the blocks', so both go at once
     with ThreadPoolExecutor(max_workers=2) as pool:
         filter_run = pool.submit(lambda: run_deck(folder, "filter", filter_deck(header, netlist, folder)))
         block_runs = pool.submit(run_blocks, folder, header, netlist)
