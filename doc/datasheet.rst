@@ -719,10 +719,11 @@ section 4 to their printed digits. HD3 at ff_cold reads -77.9 dBc against
 CMFB phase margins 0.1 degree below section 4's older figures at tt, ss_hot
 and ff_cold, as the cmfb_loop bench already gave at commit fbd4683.
 
-The starts begin where they did. The wake bench's record at tt after the
-search's change (commit 8b320b7) matched the one before byte for byte, so
-it starts from the same powered-down operating point, and its shorter
-record moves the error by less than 2e-6 dB. cmfb_start's started nodes
+The starts begin where they did. With the search's change alone, before
+the shorter record of commit 8b320b7, the wake bench's record at tt
+matched the one before byte for byte, so it starts from the same
+powered-down operating point, and its shorter record moves the error by
+less than 2e-6 dB. cmfb_start's started nodes
 begin within 37 to 56 mV of their rails at the five corners (the CI run),
 against 40 to 43 mV before at tt, ss_cold and ff_hot, inside the bench's
 own check of 100 mV, and its errors at 1 us are those of before within
