@@ -45,6 +45,20 @@ def fixture(header, netlist):
 # Settled run and nodesets
 # ----------------------------------------------------------------------------
 
+def read_settled(settled):
+    """Node voltages of the .ic lines that wrnodev wrote, by node name."""
+    levels = {}
+    for line in settled.splitlines():
+        match = NODE.match(line.strip())
+        if not match:
+            continue
+        try:
+            levels[match[1]] = float(match[2])
+        except ValueError:
+            raise BenchError(f"settled voltage of {match[1]} is not a number: {match[2]}") from None
+    return levels
+
+
 def nodesets(settled):
     """Nodeset lines from the .ic lines that wrnodev wrote.
 
@@ -52,19 +66,10 @@ def nodesets(settled):
     point starts from the nodesets as well, and the corner's own must start
     from rest as before.
     """
-    lines = []
-    for line in settled.splitlines():
-        match = NODE.match(line.strip())
-        if not match:
-            continue
-        try:
-            float(match[2])
-        except ValueError:
-            raise BenchError(f"settled voltage of {match[1]} is not a number: {match[2]}") from None
-        lines.append(f".nodeset v({match[1]}) = {{seeded*{match[2]}}}")
-    if not lines:
+    levels = read_settled(settled)
+    if not levels:
         raise BenchError("the settled run wrote no node voltages")
-    return lines
+    return [f".nodeset v({node}) = {{seeded*{level!r}}}" for node, level in levels.items()]
 
 
 def settle(folder, circuit):

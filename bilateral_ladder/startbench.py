@@ -14,7 +14,7 @@ import re
 import sys
 from pathlib import Path
 
-from .fixture import BenchError, fixture, run_deck, trimmed
+from .fixture import BenchError, fixture, read_settled, run_deck, trimmed
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
@@ -158,15 +158,10 @@ def rail_ic(settled, rail_nodes=RAIL_NODES, banks=BANKS, members=None):
     node by node (members).
     """
     members = members or {}
-    settled_levels = {}
-    for line in settled.splitlines():
-        match = re.match(r"^\.ic v\(([^)]+)\) = (\S+)$", line.strip())
-        if not match:
-            continue
-        try:
-            settled_levels[match[1]] = float(match[2])
-        except ValueError:
-            raise StartError(f"settled voltage of {match[1]} is not a number: {match[2]}") from None
+    try:
+        settled_levels = read_settled(settled)
+    except BenchError as error:
+        raise StartError(str(error)) from None
     missing = [node for node in (*rail_nodes, *banks.values(), *members.values())
                if node not in settled_levels]
     if missing:
