@@ -37,8 +37,9 @@ test: $(SETUP)
 # They run side by side, each into a log of its own that is printed after
 # all have ended: the drawn inductor's runs wait mostly on one long port
 # run at ss_cold, and the filter's runs fill the cores meanwhile. The two
-# share the cores rather than take all of them each, because a run's CPU
-# time grows by up to half when more runs than cores compete.
+# share the cores rather than take all of them each, so that no more runs
+# than cores compete (eight runs of ac at once took about 10% more CPU time
+# each than one alone).
 CORES      := $(shell nproc)
 SIDE_JOBS  := $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
 MAIN_JOBS  := $(shell echo $$(( $(CORES) - $(SIDE_JOBS) > 0 ? $(CORES) - $(SIDE_JOBS) : 1 )))
@@ -161,8 +162,9 @@ plots: model-runs two-tone
 # ----------------------------------------------------------------------------
 # One run of each bench at tt, one after another, with the CPU time that
 # bash's time gives for it (ngspice and the bench's own Python), for the
-# datasheet's table of bench times. Run it on an idle machine: the same run
-# takes up to half as long again when every core is busy.
+# datasheet's table of bench times. Run it on an otherwise idle machine,
+# and compare only runs made close together, because the machine's speed
+# drifts by up to 40% within an hour.
 BENCH_TIMES  := build/bench_times
 TIMED_BENCHES := $(addprefix ladder:,$(BENCHES) model gm_cell bias_gen trim_cap sf_buf ctrl ladder_loads) fl_ind:port
 
