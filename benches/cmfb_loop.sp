@@ -31,7 +31,7 @@ rtrim2     trim2_drive  trim2  1k
 * switch gates couple signal from one bank into the next
 xctrl  pd_pin trim0 trim1 trim2 pd pdb t0 t1 t2 vdd 0  ctrl
 
-xbias  ibias pd vbn vbnc vbp vbpc vcmb vbsf vcm_div vdd 0  bias_gen
+xbias  ibias pd vbn vbnc vbp vbpc vcmb vbsf vdd 0  bias_gen
 
 * ----------------------------------------------------------------------------
 * Half ladder
@@ -50,8 +50,8 @@ cload     out 0  2p
 * ----------------------------------------------------------------------------
 * Floating inductor with the probe in its CMFB loop
 * ----------------------------------------------------------------------------
-xcell_a   a  b  cp cn probe_y vbn vbnc vbp vbpc pd vdd 0  gm_cell
-xcell_b   cp cn b  a  vcmb    vbn vbnc vbp vbpc pd vdd 0  gm_cell
+xcell_a   a  b  cp cn probe_y vbnc vbp vbpc pd vdd 0  gm_cell
+xcell_b   cp cn b  a  vcmb    vbnc vbp vbpc pd vdd 0  gm_cell
 xcmfb     cp cn src probe_x vbn pd vdd 0  cmfb_amp
 xcap_p    cp 0 t0 t1 t2 0  trim_cap  cnom=6.97p cpar=0.21p
 xcap_n    cn 0 t0 t1 t2 0  trim_cap  cnom=6.97p cpar=0.21p

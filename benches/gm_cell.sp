@@ -16,7 +16,7 @@ gm_cell bench: Gm, output impedance, HD3, noise and supply current
 vbench   bench_vdd 0  {vdd}
 ibias    bench_vdd ibias  20u
 rbias    bench_vdd ibias  10meg
-xbias    ibias pd vbn vbnc vbp vbpc vcmb vbsf vcm vdd 0  bias_gen
+xbias    ibias pd vbn vbnc vbp vbpc vcmb vbsf vdd 0  bias_gen
 
 * ----------------------------------------------------------------------------
 * Supplies and input drive
@@ -37,7 +37,7 @@ rsn      in    inn    1k    noisy=0
 * Cell and output meters
 * ----------------------------------------------------------------------------
 * vcmfb is vcmb, as in cell B
-xgm      inp   inn    outp  outn  vcmb  vbn   vbnc  vbp   vbpc  pd  vddc  0  gm_cell
+xgm      inp   inn    outp  outn  vcmb  vbnc  vbp   vbpc  pd  vddc  0  gm_cell
 
 vmp      outp  om     dc 0 ac 0
 vmn      outn  om     dc 0 ac 0

@@ -23,7 +23,7 @@ rbias_src  bench_vdd  ibias  10meg
 vpd        pd_drive   0  0
 rpd        pd_drive   pd  1k
 
-xbias  ibias pd vbn vbnc vbp vbpc vcmb vbsf vcm vdd 0  bias_gen
+xbias  ibias pd vbn vbnc vbp vbpc vcmb vbsf vdd 0  bias_gen
 
 * ----------------------------------------------------------------------------
 * Cell in the filter's conditions
@@ -37,7 +37,7 @@ rout_n     outn  out_cm  100k
 cload_p    outp  0  7p
 cload_n    outn  0  7p
 
-xcell  inp inn outp outn vcmb vbn vbnc vbp vbpc pd vdd 0 probe_x probe_y xn xn  gm_open
+xcell  inp inn outp outn vcmb vbnc vbp vbpc pd vdd 0 probe_x probe_y xn xn  gm_open
 vprobe     probe_y  probe_x  dc 0 ac {probe_v}
 iprobe     0  probe_x  dc 0 ac {probe_i}
 

@@ -20,7 +20,7 @@ ibias    bench_vdd  ibias  20u
 rbias    bench_vdd  ibias  10meg
 vpd      pd         0  0
 vpdb     pdb        0  {vdd}
-xbias    ibias pd vbn vbnc vbp vbpc vcmb vbsf vcm_div vdd 0  bias_gen
+xbias    ibias pd vbn vbnc vbp vbpc vcmb vbsf vdd 0  bias_gen
 
 * ----------------------------------------------------------------------------
 * Terminations at the ladder level, far end held by a meter
@@ -38,7 +38,7 @@ vrlm     rl_far   0  {vincm}
 vcm      vcm      0  {vincm}
 va       a        0  {vincm}
 vb       b        0  {vincm}
-xa       a b cp cn vcmfb vbn vbnc vbp vbpc pd vdd 0  gm_cell
+xa       a b cp cn vcmfb vbnc vbp vbpc pd vdd 0  gm_cell
 ccp      cp       0  6.97p
 ccn      cn       0  6.97p
 * differential drive of pair C; the meters give the CMFB's own input current

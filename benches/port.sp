@@ -34,7 +34,7 @@ rtrim2     trim2_drive  trim2  1k
 * switch gates couple signal from one bank into the next
 xctrl  pd_pin trim0 trim1 trim2 pd pdb t0 t1 t2 vdd 0  ctrl
 
-xbias  ibias pd vbn vbnc vbp vbpc vcmb vbsf vcm_div vdd 0  bias_gen
+xbias  ibias pd vbn vbnc vbp vbpc vcmb vbsf vdd 0  bias_gen
 
 * ----------------------------------------------------------------------------
 * Lone gm_cell, 1 V differential AC, outputs into meters at vincm
@@ -46,7 +46,7 @@ rgm_n    gm_in_n   gm_n  50
 vmeter_p gm_out_p  gm_cm  0
 vmeter_n gm_out_n  gm_cm  0
 vgm_cm   gm_cm     0  {vincm}
-xgm  gm_p gm_n gm_out_p gm_out_n vcmb vbn vbnc vbp vbpc pd vdd 0  gm_cell
+xgm  gm_p gm_n gm_out_p gm_out_n vcmb vbnc vbp vbpc pd vdd 0  gm_cell
 
 * ----------------------------------------------------------------------------
 * Floating inductor, a driven, b held
@@ -88,20 +88,23 @@ print gm_us l_uh cl_pf l_error_pct
 
 let port_y3 = 1/port_va[2] - 1/2k
 let q_code3 = -imag(port_y3)/real(port_y3)
-print q_code3
+let inv_q_code3 = 1/q_code3
+print q_code3 inv_q_code3
 
 alterparam code=0
 reset
 ac lin 1 18e6 18e6
 let port_y0 = 1/v(a) - 1/2k
 let q_code0 = -imag(port_y0)/real(port_y0)
-print q_code0
+let inv_q_code0 = 1/q_code0
+print q_code0 inv_q_code0
 
 alterparam code=7
 reset
 ac lin 1 18e6 18e6
 let port_y7 = 1/v(a) - 1/2k
 let q_code7 = -imag(port_y7)/real(port_y7)
-print q_code7
+let inv_q_code7 = 1/q_code7
+print q_code7 inv_q_code7
 .endc
 .end

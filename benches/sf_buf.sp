@@ -21,7 +21,7 @@ vbench bench_vdd 0 {vdd}
 ibias  bench_vdd ibias 20u
 rbias  bench_vdd ibias 10meg
 vpdon  pdon 0 0
-xbias  ibias pdon vbn vbnc vbp vbpc vcmb vbsf vcm bench_vdd 0 bias_gen
+xbias  ibias pdon vbn vbnc vbp vbpc vcmb vbsf bench_vdd 0 bias_gen
 
 * ----------------------------------------------------------------------------
 * Follower under test, from a ladder-like 1 kOhm source

@@ -1,10 +1,10 @@
 * ============================================================================
-* bias_gen.spice    filtered bias lines, vcm and fast-settle
+* bias_gen.spice    bias lines, transconductance reference, fast-settle
 * ============================================================================
 * Every MOS is one finger per 16 um or less, with as = ad = W x 0.34u and
 * ps = pd = 2 (W + ng x 0.34u).
 
-.subckt bias_gen ibias pd vbn vbnc vbp vbpc vcmb vbsf vcm vdd vss
+.subckt bias_gen ibias pd vbn vbnc vbp vbpc vcmb vbsf vdd vss
 
 * ----------------------------------------------------------------------------
 * Reference diode at the pin
@@ -15,22 +15,51 @@ xmref    ibias  ibias  sref   vss  sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p 
 xrref    sref   vss    vss    rppd w=1u l=19u
 
 * ----------------------------------------------------------------------------
-* PMOS unit diode of four units, for the feeds and vcmb
+* Transconductance reference, M2 replicas
+* ----------------------------------------------------------------------------
+* The gm_cell lines vbp, vbnc and vcmb carry a current that holds gm of a
+* 4u/0.4u PMOS at 1/(4.6 kohm of rppd), so that M2's share of the local
+* loop's lag follows rppd as the lead across R does. The current is 20 uA
+* at tt and 27 C, as from the pin, and about 15 to 29 uA over the corners.
+* gpa is one M2 unit, gpb four over rppd with its bulk on its source.
+xgpa     gg     gg     vdd    vdd  sg13_hv_pmos w=4u   l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgpb     gn     gg     gsb    gsb  sg13_hv_pmos w=16u  l=0.4u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
+xgrb     vdd    gsb    vss    rppd w=1u l=38.5u
+
+* NMOS pair as the pin diode, so gn feeds as ibias does
+xgna     gg     gn     gas    vss  sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgra     gas    vss    vss    rppd w=1u l=19u
+xgnb     gn     gn     gbs    vss  sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgrnb    gbs    vss    vss    rppd w=1u l=19u
+
+* start-up: gst pulls gg down until gn carries current, about 1 uA idle
+xgpst    gst    pd     vdd    vdd  sg13_hv_pmos w=1u   l=20u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgnst    gst    gn     vss    vss  sg13_hv_nmos w=10u  l=1u   as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
+xgmst    gg     gst    vss    vss  sg13_hv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ----------------------------------------------------------------------------
+* PMOS unit diodes, four from the pin and two from the reference
 * ----------------------------------------------------------------------------
 * The feeds run at about 2.2 V drain against 1 V at the pin, which adds 4%
-* at tt, so their width is trimmed by that much.
+* at tt, so their width is trimmed by that much. praw feeds vbn and vbsf,
+* traw feeds vbnc and vcmb.
 xmpf     praw   ibias  fps    vss  sg13_hv_nmos w=15.4u l=1u  as=5.24p ad=5.24p ps=31.5u pd=31.5u
 xrpf     fps    vss    vss    rppd w=4u l=19u
 xrpd     vdd    pds    vss    rppd w=4u l=19u
 xmpd     praw   praw   pds    vdd  sg13_hv_pmos w=64u  l=1u   ng=4 as=21.8p ad=21.8p ps=131u pd=131u
 
+xmtf     traw   gn     tfs    vss  sg13_hv_nmos w=7.7u l=1u   as=2.62p ad=2.62p ps=16.1u pd=16.1u
+xrtf     tfs    vss    vss    rppd w=2u l=19u
+xrtd     vdd    tds    vss    rppd w=2u l=19u
+xmtd     traw   traw   tds    vdd  sg13_hv_pmos w=32u  l=1u   ng=2 as=10.9p ad=10.9p ps=65.4u pd=65.4u
+
 * ----------------------------------------------------------------------------
-* X-source bias, vbp diode of two units over 0.45 V of rppd
+* X-source bias, vbp diode of two units over 0.35 V of rppd
 * ----------------------------------------------------------------------------
-xmqf     qraw   ibias  qfs    vss  sg13_hv_nmos w=7.7u l=1u   as=2.62p ad=2.62p ps=16.1u pd=16.1u
+xmqf     qraw   gn     qfs    vss  sg13_hv_nmos w=7.7u l=1u   as=2.62p ad=2.62p ps=16.1u pd=16.1u
 xrqf     qfs    vss    vss    rppd w=2u l=19u
-xrqd     vdd    qds    vss    rppd w=2u l=85.5u
-xmqd     qraw   qraw   qds    vdd  sg13_hv_pmos w=16u  l=1u   as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xrqd     vdd    qds    vss    rppd w=2u l=67u
+xmqd     qraw   qraw   qds    vdd  sg13_hv_pmos w=32u  l=1u   ng=2 as=10.9p ad=10.9p ps=65.4u pd=65.4u
 
 * ----------------------------------------------------------------------------
 * Tail bias, vbn diode of four units
@@ -51,7 +80,7 @@ xrcd     vdd    cds    vss    rppd w=2u l=76u
 xmcd     pcraw  pcraw  cds    vdd  sg13_hv_pmos w=32u  l=0.5u ng=2 as=10.9p ad=10.9p ps=65.4u pd=65.4u
 
 xrgf     vdd    gfs    vss    rppd w=2u l=19u
-xmgf     ncraw  praw   gfs    vdd  sg13_hv_pmos w=32u  l=1u   ng=2 as=10.9p ad=10.9p ps=65.4u pd=65.4u
+xmgf     ncraw  traw   gfs    vdd  sg13_hv_pmos w=32u  l=1u   ng=2 as=10.9p ad=10.9p ps=65.4u pd=65.4u
 * vbnc unit: 8u/1u over 0.25 V of rppd at 20 uA
 xmgd     ncraw  ncraw  gds    vss  sg13_hv_nmos w=16u  l=1u   as=5.44p ad=5.44p ps=32.7u pd=32.7u
 xrgd     gds    vss    vss    rppd w=2u l=47.5u
@@ -78,10 +107,20 @@ xsnfr    nfr    boost  nrep   vss  sg13_hv_nmos w=8u   l=0.5u as=2.72p ad=2.72p 
 xmndr    nrep   nrep   ndrs   vss  sg13_hv_nmos w=48u  l=1u   ng=3 as=16.3p ad=16.3p ps=98u pd=98u
 xrndr    ndrs   vss    vss    rppd w=12u l=19u
 
-xmqfr    qrep   ibrep  qfrs   vss  sg13_hv_nmos w=23.1u l=1u  ng=2 as=7.85p ad=7.85p ps=47.6u pd=47.6u
-xrqfr    qfrs   vss    vss    rppd w=6u l=19u
-xrqdr    vdd    qdrs   vss    rppd w=6u l=85.5u
-xmqdr    qrep   qrep   qdrs   vdd  sg13_hv_pmos w=48u  l=1u   ng=3 as=16.3p ad=16.3p ps=98u pd=98u
+* The reference's lines start some 20 ns after the pin's, so vbp takes nine
+* units and vcmb and vbnc a replica of their own: the load lines vbp and vcmb
+* must still settle ahead of the tail line vbnc.
+xsgr     gn     boost  gnrep  vss  sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkgr     gnrep  boostb vss    vss  sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmqfr    qrep   gnrep  qfrs   vss  sg13_hv_nmos w=69.3u l=1u  ng=5 as=23.6p ad=23.6p ps=142u pd=142u
+xrqfr    qfrs   vss    vss    rppd w=18u l=19u
+xrqdr    vdd    qdrs   vss    rppd w=18u l=67u
+xmqdr    qrep   qrep   qdrs   vdd  sg13_hv_pmos w=288u l=1u   ng=18 as=97.9p ad=97.9p ps=588u pd=588u
+
+xmtfr    trep   gnrep  tfrs   vss  sg13_hv_nmos w=46.2u l=1u  ng=3 as=15.7p ad=15.7p ps=94.4u pd=94.4u
+xrtfr    tfrs   vss    vss    rppd w=12u l=19u
+xrtdr    vdd    tdrs   vss    rppd w=12u l=19u
+xmtdr    trep   trep   tdrs   vdd  sg13_hv_pmos w=192u l=1u   ng=12 as=65.3p ad=65.3p ps=392u pd=392u
 
 xmcfr    pcrep  ibrep  cfrs   vss  sg13_hv_nmos w=46.2u l=1u  ng=3 as=15.7p ad=15.7p ps=94.4u pd=94.4u
 xrcfr    cfrs   vss    vss    rppd w=12u l=19u
@@ -89,7 +128,7 @@ xrcdr    vdd    cdrs   vss    rppd w=12u l=76u
 xmcdr    pcrep  pcrep  cdrs   vdd  sg13_hv_pmos w=192u l=0.5u ng=12 as=65.3p ad=65.3p ps=392u pd=392u
 
 xrgfr    vdd    gfrs   vss    rppd w=6u l=19u
-xmgfr    gfr    prep   gfrs   vdd  sg13_hv_pmos w=96u  l=1u   ng=6 as=32.6p ad=32.6p ps=196u pd=196u
+xmgfr    gfr    trep   gfrs   vdd  sg13_hv_pmos w=96u  l=1u   ng=6 as=32.6p ad=32.6p ps=196u pd=196u
 xsgfr    gfr    boost  ncrep  vss  sg13_hv_nmos w=8u   l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmgdr    ncrep  ncrep  gdrs   vss  sg13_hv_nmos w=48u  l=1u   ng=3 as=16.3p ad=16.3p ps=98u pd=98u
 xrgdr    gdrs   vss    vss    rppd w=6u l=47.5u
@@ -108,16 +147,8 @@ xfp      qraw   vbp    vss    rppd w=0.5u l=224u
 xcp      vbp    vdd    cap_cmim w=26u l=26u
 xfpc     pcraw  vbpc   vss    rppd w=0.5u l=393u
 xcpc     vbpc   vdd    cap_cmim w=26u l=26u
-xfm      praw   vcmb   vss    rppd w=0.5u l=786u
+xfm      traw   vcmb   vss    rppd w=0.5u l=786u
 xcm      vcmb   vdd    cap_cmim w=26u l=26u
-
-* ----------------------------------------------------------------------------
-* Common-mode divider
-* ----------------------------------------------------------------------------
-xmvt     vtop   pd     vdd    vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrvt     vtop   vcm    vss    rppd w=0.5u l=982u
-xrvb     vcm    vss    vss    rppd w=0.5u l=982u
-xcv      vcm    vss    cap_cmim w=32u l=32u
 
 * ----------------------------------------------------------------------------
 * Power-down logic and one-shot
@@ -165,7 +196,7 @@ xbnc     ncrep  shot   vbnc   vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p p
 xbp      qrep   shotb  vbp    vdd  sg13_hv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.7u pd=24.7u
 xbpc     pcrep  shotb  vbpc   vdd  sg13_hv_pmos w=8u  l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xbpcn    pcrep  shot   vbpc   vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbm      prep   shotb  vcmb   vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbm      trep   shotb  vcmb   vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * half-size dummies take back the switch charge on the line side
 xdn      vbn    shotb  vbn    vss  sg13_hv_nmos w=1u  l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -176,25 +207,16 @@ xdpc     vbpc   shot   vbpc   vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p p
 xdpcn    vbpc   shotb  vbpc   vss  sg13_hv_nmos w=1u  l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdm      vcmb   shot   vcmb   vdd  sg13_hv_pmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* vcm helper divider, same ratio as the main one. The tap is released at
-* the end of the shot, ahead of the helper supply, and the idle helper is
-* held at vss rather than left floating.
-xmht     htop   boostb vdd    vdd  sg13_hv_pmos w=12u  l=0.5u as=4.08p ad=4.08p ps=24.7u pd=24.7u
-xrht     htop   hmid   vss    rppd w=1u l=50u
-xrhb     hmid   hbot   vss    rppd w=1u l=50u
-xmhb     hbot   boost  vss    vss  sg13_hv_nmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtvn     hmid   shot   vcm    vss  sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtvp     hmid   shotb  vcm    vdd  sg13_hv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xkh      hmid   boostb vss    vss  sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
 * ----------------------------------------------------------------------------
 * Power-down clamps
 * ----------------------------------------------------------------------------
 xkin     ibias  pd     vss    vss  sg13_hv_nmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xkgn     gn     pd     vss    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkgst    gst    pd     vss    vss  sg13_hv_nmos w=1u  l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xkgg     gg     pdb    vdd    vdd  sg13_hv_pmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xkn      vbn    pd     vss    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xks      vbsf   pd     vss    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xknc     vbnc   pd     vss    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xkv      vcm    pd     vss    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xkp      vbp    pdb    vdd    vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xkpc     vbpc   pdb    vdd    vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xkm      vcmb   pdb    vdd    vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -205,6 +227,11 @@ xkm      vcmb   pdb    vdd    vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p p
 cwref    ibias  vss  20f
 cwn      nraw   vss  15f
 cwp      praw   vss  15f
+cwt      traw   vss  15f
+cwgg     gg     vss  10f
+cwgn     gn     vss  15f
+cwgnrep  gnrep  vss  10f
+cwtrep   trep   vss  20f
 cwq      qraw   vss  10f
 cwnc     ncraw  vss  10f
 cwpc     pcraw  vss  10f

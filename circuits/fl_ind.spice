@@ -11,8 +11,8 @@
 * ----------------------------------------------------------------------------
 * Gyrator
 * ----------------------------------------------------------------------------
-xcell_a  a  b  cp cn vcmfb_a vbn vbnc vbp vbpc pd vdd vss  gm_cell
-xcell_b  cp cn b  a  vcmb    vbn vbnc vbp vbpc pd vdd vss  gm_cell
+xcell_a  a  b  cp cn vcmfb_a vbnc vbp vbpc pd vdd vss  gm_cell
+xcell_b  cp cn b  a  vcmb    vbnc vbp vbpc pd vdd vss  gm_cell
 
 * cell B has no CMFB of its own: its outputs carry the ladder's signal
 xcmfb    cp cn vcm vcmfb_a vbn pd vdd vss  cmfb_amp
@@ -39,8 +39,8 @@ xcap_n   cn vss t0 t1 t2 vss  trim_cap  cnom=6.97p cpar=0.21p
 xhold_pu   hold   pdb  vdd    vdd  sg13_hv_pmos w=1u    l=0.5u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * source, 0.8 of an X-source unit (16 uA), degenerated as the X source
-xhold_rps  vdd    hps  vss    rppd              w=0.8u  l=85.5u
-xhold_ps   hold   vbp  hps    vdd  sg13_hv_pmos w=6.4u  l=1u   as=2.18p ad=2.18p ps=13.5u  pd=13.5u
+xhold_rps  vdd    hps  vss    rppd              w=0.8u  l=67u
+xhold_ps   hold   vbp  hps    vdd  sg13_hv_pmos w=12.8u l=1u   as=4.35p ad=4.35p ps=27.1u  pd=27.1u
 
 * sink, one tail unit (20 uA), degenerated as the tail
 xhold_ns   hold   vbnc hns    vss  sg13_hv_nmos w=8u    l=1u   as=2.72p ad=2.72p ps=16.7u  pd=16.7u

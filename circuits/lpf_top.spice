@@ -16,7 +16,7 @@
 * Control and bias
 * ----------------------------------------------------------------------------
 xctrl  pd trim0 trim1 trim2 pdi pdb t0 t1 t2 vdd vss  ctrl
-xbias  ibias pdi vbn vbnc vbp vbpc vcmb vbsf vcm_div vdd vss  bias_gen
+xbias  ibias pdi vbn vbnc vbp vbpc vcmb vbsf vdd vss  bias_gen
 
 * ----------------------------------------------------------------------------
 * Common-mode reference of node pair C
