@@ -17,11 +17,12 @@ xrref    sref   vss    vss    rppd w=1u l=19u
 * ----------------------------------------------------------------------------
 * Transconductance reference, M2 replicas
 * ----------------------------------------------------------------------------
-* The gm_cell lines vbp, vbnc and vcmb carry a current that holds gm of a
-* 4u/0.4u PMOS at 1/(4.6 kohm of rppd), so that M2's share of the local
-* loop's lag follows rppd as the lead across R does. The current is 20 uA
-* at tt and 27 C, as from the pin, and about 15 to 29 uA over the corners.
-* gpa is one M2 unit, gpb four over rppd with its bulk on its source.
+* The gm_cell lines vbp, vbnc, vbpc and vcmb carry a current that holds gm
+* of a 4u/0.4u PMOS near 1/(10 kohm of rppd), and so M2's near 1/(2.5 kohm),
+* so that the local loop's lag follows rppd as the lead across R does. The
+* unit current is 20 uA at tt and 27 C, as from the pin, and about 15 to
+* 29 uA over the corners. gpa is one M2 unit, gpb four over rppd with its
+* bulk on its source.
 xgpa     gg     gg     vdd    vdd  sg13_hv_pmos w=4u   l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xgpb     gn     gg     gsb    gsb  sg13_hv_pmos w=16u  l=0.4u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 xgrb     vdd    gsb    vss    rppd w=1u l=38.5u
@@ -32,8 +33,9 @@ xgra     gas    vss    vss    rppd w=1u l=19u
 xgnb     gn     gn     gbs    vss  sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xgrnb    gbs    vss    vss    rppd w=1u l=19u
 
-* start-up: gst pulls gg down until gn carries current, about 1 uA idle
-xgpst    gst    pd     vdd    vdd  sg13_hv_pmos w=1u   l=20u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* start-up: gst pulls gg down until gn carries current, 2 to 3 uA idle
+xrgst    vdd    gsr    vss    rppd w=0.5u l=500u
+xgpst    gst    pd     gsr    vdd  sg13_hv_pmos w=1u   l=20u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xgnst    gst    gn     vss    vss  sg13_hv_nmos w=10u  l=1u   as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
 xgmst    gg     gst    vss    vss  sg13_hv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -74,7 +76,7 @@ xrnd     nds    vss    vss    rppd w=4u l=19u
 * ----------------------------------------------------------------------------
 * A cascode-sized diode over 0.4 V of rppd puts the unit drain 0.4 V from
 * its rail at every corner.
-xmcf     pcraw  ibias  cfs    vss  sg13_hv_nmos w=7.7u l=1u   as=2.62p ad=2.62p ps=16.1u pd=16.1u
+xmcf     pcraw  gn     cfs    vss  sg13_hv_nmos w=7.7u l=1u   as=2.62p ad=2.62p ps=16.1u pd=16.1u
 xrcf     cfs    vss    vss    rppd w=2u l=19u
 xrcd     vdd    cds    vss    rppd w=2u l=76u
 xmcd     pcraw  pcraw  cds    vdd  sg13_hv_pmos w=32u  l=0.5u ng=2 as=10.9p ad=10.9p ps=65.4u pd=65.4u
@@ -108,8 +110,8 @@ xmndr    nrep   nrep   ndrs   vss  sg13_hv_nmos w=48u  l=1u   ng=3 as=16.3p ad=1
 xrndr    ndrs   vss    vss    rppd w=12u l=19u
 
 * The reference's lines start some 20 ns after the pin's, so vbp takes nine
-* units and vcmb and vbnc a replica of their own: the load lines vbp and vcmb
-* must still settle ahead of the tail line vbnc.
+* units (180 uA at tt) and vcmb and vbnc a replica of their own: the load
+* lines vbp and vcmb must still settle ahead of the tail line vbnc.
 xsgr     gn     boost  gnrep  vss  sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xkgr     gnrep  boostb vss    vss  sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmqfr    qrep   gnrep  qfrs   vss  sg13_hv_nmos w=69.3u l=1u  ng=5 as=23.6p ad=23.6p ps=142u pd=142u
@@ -122,7 +124,7 @@ xrtfr    tfrs   vss    vss    rppd w=12u l=19u
 xrtdr    vdd    tdrs   vss    rppd w=12u l=19u
 xmtdr    trep   trep   tdrs   vdd  sg13_hv_pmos w=192u l=1u   ng=12 as=65.3p ad=65.3p ps=392u pd=392u
 
-xmcfr    pcrep  ibrep  cfrs   vss  sg13_hv_nmos w=46.2u l=1u  ng=3 as=15.7p ad=15.7p ps=94.4u pd=94.4u
+xmcfr    pcrep  gnrep  cfrs   vss  sg13_hv_nmos w=46.2u l=1u  ng=3 as=15.7p ad=15.7p ps=94.4u pd=94.4u
 xrcfr    cfrs   vss    vss    rppd w=12u l=19u
 xrcdr    vdd    cdrs   vss    rppd w=12u l=76u
 xmcdr    pcrep  pcrep  cdrs   vdd  sg13_hv_pmos w=192u l=0.5u ng=12 as=65.3p ad=65.3p ps=392u pd=392u
