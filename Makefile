@@ -16,7 +16,7 @@ CROSSING_BENCHES := gm_cell bias_gen trim_cap sf_buf ctrl gm_loop cmfb_loop port
 CROSSING_CORNERS := ff_hot_3v0 ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs \
                     $(foreach corner,$(CORNERS),$(corner)_cm1v5 $(corner)_cm1v8)
 
-.PHONY: all check test signoff corners crossings noise-split model-runs hd3-levels two-tone spectra mismatch plots bench-times layout layout-rules plot clean
+.PHONY: all check test signoff corners crossings noise-split model-runs hd3-levels two-tone spectra mismatch q-codes q-mismatch ripple-mismatch plots bench-times layout layout-rules plot clean
 
 # ----------------------------------------------------------------------------
 # Main job: every bench at tt, then the results table
@@ -167,6 +167,37 @@ plots: model-runs two-tone
 # drifts by up to 40% within an hour.
 BENCH_TIMES  := build/bench_times
 TIMED_BENCHES := $(addprefix ladder:,$(BENCHES) model gm_cell bias_gen trim_cap sf_buf ctrl ladder_loads) fl_ind:port
+
+# The extracted inductor's Q at codes 0, 3 and 7 at every corner, and over
+# ten mismatch samples at tt, each sample with its own bias_gen. CI runs the
+# same port bench at the five corners alone.
+Q_RUNS    := build/q
+Q_SAMPLES ?= 10
+Q_JOBS    ?= 3
+
+q-codes: $(SETUP) layout
+	signoff sim signoff/fl_ind.toml port -j $(Q_JOBS) --out $(Q_RUNS)/corners \
+	    --corner $(shell echo $(CORNERS) | tr ' ' ',')
+
+# signoff fails the sweep if any sample misses a row, and the sweep is
+# recorded all the same; the target fails only when a figure is missing.
+q-mismatch: $(SETUP) layout
+	signoff sim crossings/fl_ind.samples.toml port --corner tt -j $(Q_JOBS) --out $(Q_RUNS)/mismatch \
+	    --samples $(Q_SAMPLES) || test -s $(Q_RUNS)/mismatch/spec/values.csv
+	@grep -c "inv_q_code3_mismatch,tt sample" $(Q_RUNS)/mismatch/spec/values.csv | \
+	    awk -v want=$(Q_SAMPLES) '{ if ($$1 != want) { print "q-mismatch: " $$1 " of " want " samples"; exit 1 } }'
+
+# Ripple and the other response rows over forty mismatch samples at ss_cold,
+# where the ripple was widest, on the extracted inductor.
+RIPPLE_RUNS    := build/ripple_mismatch
+RIPPLE_SAMPLES ?= 40
+RIPPLE_JOBS    ?= 6
+
+ripple-mismatch: $(SETUP) layout
+	signoff sim $(CONFIG) ac --corner ss_cold -j $(RIPPLE_JOBS) --out $(RIPPLE_RUNS) \
+	    --samples $(RIPPLE_SAMPLES) || test -s $(RIPPLE_RUNS)/spec/values.csv
+	@grep -c "^ripple_mismatch,ss_cold sample" $(RIPPLE_RUNS)/spec/values.csv | \
+	    awk -v want=$(RIPPLE_SAMPLES) '{ if ($$1 != want) { print "ripple-mismatch: " $$1 " of " want " samples"; exit 1 } }'
 
 bench-times: SHELL := /bin/bash
 bench-times: $(SETUP) layout

@@ -64,12 +64,20 @@ xrqd     vdd    qds    vss    rppd w=2u l=67u
 xmqd     qraw   qraw   qds    vdd  sg13_hv_pmos w=32u  l=1u   ng=2 as=10.9p ad=10.9p ps=65.4u pd=65.4u
 
 * ----------------------------------------------------------------------------
-* Tail bias, vbn diode of four units
+* Follower sink bias vbsf from the pin, CMFB tail bias vbn from the reference
 * ----------------------------------------------------------------------------
-xrnf     vdd    fns    vss    rppd w=4u l=19u
-xmnf     nraw   praw   fns    vdd  sg13_hv_pmos w=64u  l=1u   ng=4 as=21.8p ad=21.8p ps=131u pd=131u
-xmnd     nraw   nraw   nds    vss  sg13_hv_nmos w=16u  l=1u   as=5.44p ad=5.44p ps=32.7u pd=32.7u
-xrnd     nds    vss    vss    rppd w=4u l=19u
+* cmfb_amp's tail follows the cells' currents, so that its balanced output
+* stays at the level that cell A's trim needs; from the pin it left pair C
+* 11 mV low at ff_hot.
+xrnf     vdd    fns    vss    rppd w=2u l=19u
+xmnf     nraw   praw   fns    vdd  sg13_hv_pmos w=32u  l=1u   ng=2 as=10.9p ad=10.9p ps=65.4u pd=65.4u
+xmnd     nraw   nraw   nds    vss  sg13_hv_nmos w=8u   l=1u   as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xrnd     nds    vss    vss    rppd w=2u l=19u
+
+xrntf    vdd    ntfs   vss    rppd w=2u l=19u
+xmntf    ntraw  traw   ntfs   vdd  sg13_hv_pmos w=32u  l=1u   ng=2 as=10.9p ad=10.9p ps=65.4u pd=65.4u
+xmntd    ntraw  ntraw  ntds   vss  sg13_hv_nmos w=8u   l=1u   as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xrntd    ntds   vss    vss    rppd w=2u l=19u
 
 * ----------------------------------------------------------------------------
 * vbpc cascode level and vbnc tail and sink level, two units each
@@ -139,7 +147,7 @@ xrgdr    gdrs   vss    vss    rppd w=6u l=47.5u
 * Line filters
 * ----------------------------------------------------------------------------
 * About 200 kHz with the loads on each line.
-xfn      nraw   vbn    vss    rppd w=0.5u l=312u
+xfn      ntraw  vbn    vss    rppd w=0.5u l=312u
 xcn      vbn    vss    cap_cmim w=26u l=26u
 xfs      nraw   vbsf   vss    rppd w=0.5u l=786u
 xcs      vbsf   vss    cap_cmim w=26u l=26u
@@ -192,7 +200,7 @@ xmi7n    boostb boost  vss    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p p
 * ----------------------------------------------------------------------------
 * Filter bypass during the shot
 * ----------------------------------------------------------------------------
-xbn      nrep   shot   vbn    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbn      ntraw  shot   vbn    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbs      nrep   shot   vbsf   vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbnc     ncrep  shot   vbnc   vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbp      qrep   shotb  vbp    vdd  sg13_hv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.7u pd=24.7u
@@ -228,6 +236,7 @@ xkm      vcmb   pdb    vdd    vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p p
 * ----------------------------------------------------------------------------
 cwref    ibias  vss  20f
 cwn      nraw   vss  15f
+cwnt     ntraw  vss  15f
 cwp      praw   vss  15f
 cwt      traw   vss  15f
 cwgg     gg     vss  10f

@@ -66,16 +66,71 @@ from the double termination times the follower's gain of about 0.84.
 
 Each input NMOS of gm_cell is held by a super source follower whose feedback
 PMOS (M2) supplies the degeneration resistor's current, and a matched PMOS
-(M3) copies that current to the output. The X-node sources drop 0.7 V on
+(M3) copies that current to the output. The X-node sources drop 0.35 V on
 rppd and the tails and output sinks 0.25 V, so that the current sources add
-little noise, and M2 and M3 carry 80 uA each. The sinks' cascodes take a
-fixed bias of their own. The local loop crosses unity at 295 to 425 MHz
-over the corners. A 315 fF lead capacitor across the degeneration resistor
-cancels most of the residual lag. Body effect leaves each follower a gain of
+little noise, and M2 and M3 carry 80 uA each at tt and 27 C. Every current
+of the cell comes from bias_gen's transconductance reference, a beta
+multiplier of M2 replicas whose gm is set by rppd, so that M2's gm holds
+against rppd over process and temperature and each unit carries 15 to
+29 uA over the corners. The sinks' cascodes take a fixed bias of their own.
+The local loop crosses unity at 248 to 329 MHz over the corners with at
+least 65 degrees of margin. Body effect leaves each follower a gain of
 about 0.8, so the degeneration resistor is sized for 500 uS at tt rather
 than for 1/R.
 
-3.3 Common mode
+3.3 Inductor Q
+--------------
+
+A gyrator whose cells lag by a small phase has a negative series
+resistance, so the inductor's Q at 18 MHz is set by the phase of each cell.
+That phase is the lead of the capacitance across R less two lags. The
+source node lags because the loop's gain is finite, by 2 w C_X / (gm1 gm2 R),
+and the output lags because M1 takes the share of R's current that charges
+the X node, w C_X / gm2. At tt the three are +3.2, -1.5 and -1.2 degrees
+(schematic, a lone cell with meters in its branches at commit 79057e2).
+
+With the lead a cmim across R and the currents fixed, the lead followed
+rppd x cmim while the lags followed gm of M1 and M2, whose mobility falls
+with temperature. The passives then moved 1/Q by 0.05 and temperature by
+0.045, against a window of -0.02 to +0.02. The design makes both sides
+follow the same devices. With M2's gm held against rppd by the reference,
+the output lag goes as C_X x rppd, like a lead of R times a capacitance. The
+lead's capacitance is two PMOS in inversion (20u/7.2u each) in series
+across R with a 5u x 5u cmim, so that it follows the MOS capacitance at X
+over process rather than cmim. M2's cascode bias drops 0.6 V at one
+tracking unit so that M2 keeps its saturation at 125 C, where its gm would
+otherwise stop rising with its current.
+
+By hand, with the cmim lead and fixed currents, the lead (3.2 degrees a
+cell) moves by about +-20% with rppd x cmim (each +-10%), and gm2 at a fixed
+current moves as the square root of mobility, by about +-20% from -40 to
+125 C, so the lags (2.7 degrees a cell) move by as much. Both cells together
+give +-0.022 and +-0.019 in 1/Q, 0.08 from end to end, which the runs below
+confirm. With gm2 held against rppd, the output lag follows rppd, and with
+a MOS lead the cmim term leaves. What is left is gm1, which the reference
+holds only in part because it follows PMOS mobility, and the part of C_X
+that is junction and wiring rather than gate oxide. By hand these leave
+about +-0.006 each, within the window with room for the trim switches'
+loss (about 0.002 at code 7).
+
+The residues on the schematic with the extraction's wire estimates, each a
+change of 1/Q between the two ends of its range, are listed in the
+following table (a copy of the port bench at the corners of each range,
+code 3, commits 79057e2 and ee6864a). The first column is the design before
+the reference, the second the design as built.
+
+==========================================  ==========  ==========
+Range                                       cmim lead   MOS lead
+==========================================  ==========  ==========
+Passives, wcs against bcs (rppd and cmim)   0.050       0.008
+Temperature, -40 against 125 C              0.045       0.008 to 0.014
+MOS, ss against ff (3.3 V, 27 C)            0.006       0.009
+==========================================  ==========  ==========
+
+The MOS lead's length is the knob that centres 1/Q on the extraction. Q at
+every corner and crossing, at codes 0, 3 and 7, is listed in section 4.
+
+3.4 Common mode
 ---------------
 
 The CMFB of each floating inductor senses node pair C with two NMOS pairs and
@@ -87,7 +142,7 @@ at the ladder's level at every supply. Cell B has no CMFB. Its trim loads sit
 at vcmb, the level that balances its outputs, and its residual common-mode
 current flows into the terminations.
 
-3.4 Power-down and wake
+3.5 Power-down and wake
 -----------------------
 
 PD high pulls every bias line to its rail and closes switches from N1 to N2

@@ -326,3 +326,61 @@ its series inductors, and the RC response that is left crosses -3 dB near
 the same frequency. Its passband gain falls to -12.7 dB. func now has a
 second row of the project's own, function_gain_tt, at the gain row's limit
 of -10 dB, and the fault is aimed at it.
+
+29. Inductor Q over process and temperature
+============================================
+
+At 18 MHz the inductor's 1/Q spread from -0.044 (ss MOS, bcs passives,
+125 C) to +0.059 (ff MOS, wcs passives, -40 C) on the schematic, and Q
+was -29 at ff_hot on the extraction. Each cell's phase is the lead of the
+capacitor across R (+3.2 degrees at tt) less two lags: the source node's,
+from the loop's finite gain (1.5 degrees), and the output's, the share of
+R's current that charges the X node through M1 instead of reaching M2
+(1.2 degrees, w C_X / gm2). The lead followed rppd x cmim and the lags
+followed gm of M1 and M2 at fixed currents, so the passives moved 1/Q by
+0.05 and temperature by 0.045. These figures come from a copy of the port
+bench with zero-volt meters in R, the lead, M1's drain and M2's cascode
+(schematic, commit 79057e2).
+
+Three trials on the same copy ruled out the simple leads. 20 fF from X of
+one follower to the source of the other lowered 1/Q by 0.023, a lag like
+20 fF from X to ground (0.021), and 20 fF from X to its own source lowered
+it by 0.014. M2's current raised by 42% from a tracking source changed
+nothing, because M2's cascode bias left it 0.35 V of Vsd against 0.31 V of
+Vdsat at 125 C, so its gm did not rise.
+
+The fix puts every current of gm_cell on a transconductance reference in
+bias_gen, so that gm2 follows 1/rppd, gives M2's cascode 0.6 V at a
+tracking unit, and makes the lead two PMOS in inversion plus a small cmim,
+so that it follows the loop's MOS capacitance rather than cmim. On the
+schematic with the extraction's wire estimates, 1/Q then lies within
+-0.016 to +0.021 over the five corners and the five crossings of process,
+passives and supply (commit ee6864a).
+
+30. gm_cell HD3 at ff_hot
+=========================
+
+A lone gm_cell gave -47.3 dBc at 150 mVpp and 5 MHz at ff_hot. At ff_hot
+M2's Vsg is smallest while the X source carries the most current, so the
+X source (32u over 0.45 V of rppd) left its saturation: its output
+conductance was 31 uS against 2.6 uS at tt, the local loop's DC gain fell
+to 16 and M1's drain current grew to 2.6% of R's. The distortion of that
+current and of the source node's tracking added in the output. The X
+sources are now 64u over 0.35 V, and the lone cell gives -56.2 dBc at
+ss_cold with 1.5 V of input common mode and -57.4 dBc at ff_hot (gm_cell
+bench, schematic, commit ee6864a).
+
+31. vbp settling after power-down
+=================================
+
+vbp settled to 1% in 1.2 to 2.9 us after PD fell, after the tail line. Its
+replica, three units at 60 uA, could not pull the bench's 6 pF down from
+VDD within the shot, so the line was left 54 mV high and crept in through
+its filter. The bench's loads were also far from the circuit: 6 pF on vbp
+against about 2 pF of X-source gates, and 2 pF on vbnc against about 3 pF.
+The loads now follow the gate areas, vbp's replica has nine units, and
+vbnc and vcmb take a replica of their own from the reference. gm_cell's
+load lines vbp, vbpc and vcmb settle 29 to 35 ns ahead of its tail line
+vbnc at the five corners, and vbp within 0.23 us (bias_gen bench,
+schematic). vbn and vbsf, fed from the pin, bias only cmfb_amp and sf_buf
+and settle first, so the bench now compares the load lines with vbnc.
