@@ -142,8 +142,8 @@ def _read_netlist(path, hierarchy, seen, title=False):
             continue
         elif keyword == ".include" and len(words) > 1:
             included = Path(words[1].strip("'\""))
-            if not included.is_absolute():
-                _read_netlist(path.parent / included, hierarchy, seen)
+            _read_netlist(included if included.is_absolute() else path.parent / included,
+                          hierarchy, seen)
         elif keyword == ".subckt" and len(words) > 1:
             cell = words[1]
             hierarchy[cell] = {}
@@ -256,7 +256,7 @@ def main(argv=None):
         sys.exit(f"noisesplit: no block cells in {arguments.circuits}")
 
     try:
-        result = split(arguments.run / "noise_split.txt", arguments.run / "run.sp", block_cells)
+        result = split(arguments.run / "noise_split.txt", arguments.run / "noise_split.sp", block_cells)
     except SplitError as error:
         sys.exit(f"noisesplit: {error}")
 

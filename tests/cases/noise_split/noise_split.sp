@@ -1,6 +1,6 @@
 noise split case: a small filter with the block cells of lpf_top
 * ============================================================================
-* run.sp    hierarchy for the noise split tests
+* noise_split.sp    hierarchy for the noise split tests
 * ============================================================================
 .include cells.spice
 
