@@ -9,8 +9,8 @@
 * ----------------------------------------------------------------------------
 * Reference diode at the pin
 * ----------------------------------------------------------------------------
-* Every branch is fed forward from this diode, so there is no loop with an
-* off state and no start-up circuit is needed.
+* The follower line vbsf and its fast replica are fed forward from this
+* diode, with no loop and so no off state.
 xmref    ibias  ibias  sref   vss  sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrref    sref   vss    vss    rppd w=1u l=19u
 
