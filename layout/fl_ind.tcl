@@ -41,18 +41,18 @@ set cmfb(clamp_l)    0.5
 # Sizes: power-down holds (MOS: W L, rppd: W L)
 # ----------------------------------------------------------------------------
 set hold(pu)   {1    0.5}    ;# xhold_pu
-set hold(ps)   {6.4  1}      ;# xhold_ps
+set hold(ps)   {12.8 1}      ;# xhold_ps
 set hold(ns)   {8    1}      ;# xhold_ns
 set hold(sw)   {4    0.5}    ;# xhold_sw
 set hold(c)    {2    0.5}    ;# xhold_cp, xhold_cn
-set hold(rps)  {0.8  85.5}   ;# xhold_rps
+set hold(rps)  {0.8  67}     ;# xhold_rps
 set hold(rns)  {1    47.5}   ;# xhold_rns
 
 # ----------------------------------------------------------------------------
 # Sizes: gm_cell, as in its schematic (MOS: W L fingers, rppd: W L)
 # ----------------------------------------------------------------------------
 set gm(m1)     {40   0.45  4}    ;# xm1
-set gm(x)      {32   1     2}    ;# xmx
+set gm(x)      {64   1     4}    ;# xmx
 set gm(m2)     {16   0.4   2}    ;# xm2 xm3
 set gm(m2c)    {24   0.4   2}    ;# xm2c xm3c
 set gm(t)      {64   1     4}    ;# xmt
@@ -60,24 +60,25 @@ set gm(off)    {1    0.5   1}    ;# xmoff
 set gm(pdp)    {2    0.5   1}    ;# xmpdp
 set gm(pdn)    {1    0.5   1}    ;# xmpdn
 set gm(vg)     {4    0.4   1}    ;# xmvg
-set gm(vd)     {4    1     1}    ;# xmvd
-set gm(sf)     {8    1     1}    ;# xmsf
+set gm(vd)     {8    1     1}    ;# xmvd
+set gm(sf)     {16   1     1}    ;# xmsf
 set gm(sd)     {4    0.5   1}    ;# xmsd
 set gm(oc)     {20   0.5   4}    ;# xmocp xmocn
 set gm(o)      {40   1     4}    ;# xmop xmon
 set gm(cm)     {16   1     1}    ;# xmcp xmcn
 set gm(cmc)    {16   0.5   1}    ;# xmccp xmccn
-set gm(rx)     {4    85.5}       ;# xrx
+set gm(rx)     {4    67}         ;# xrx
 set gm(rt)     {8    47.5}       ;# xrt
 set gm(ro)     {5    47.5}       ;# xrop xron
 set gm(rcm)    {1    19}         ;# xrcp xrcn
-set gm(rvs)    {1    85}         ;# xrvs
-set gm(rvd)    {1    19}         ;# xrvd
-set gm(rsf)    {1    85.5}       ;# xrsf
+set gm(rvs)    {1    113}        ;# xrvs
+set gm(rvd)    {1    47.5}       ;# xrvd
+set gm(rsf)    {1    67}         ;# xrsf
 set gm(rsd)    {1    125}        ;# xrsd
 set gm(rg)     {2    11.85}      ;# xrg
-set gm(rcl)    {2    1}          ;# xrcl
-set gm(cl)     14.5              ;# xcl, square side
+set gm(lead)   {20   7.2   2}    ;# xclp xcln
+set gm(rlm)    {0.5  200}        ;# xrlm
+set gm(cl)     5                 ;# xcl, square side
 set gm(cvg)    15                ;# xcvg, square side
 
 # ----------------------------------------------------------------------------
@@ -176,6 +177,7 @@ proc part_begin {name} {
     set part(nets)   {}
     set part(links)  {}
     set part(quiet)  {}
+    set part(apart)  {}
     set part(mirror) {}
     set part(names)  {}
     set part(inner)  {}
@@ -221,12 +223,13 @@ proc stub {net x y channel} {
     lappend part(stubs,$channel) [list $net $x $y]
 }
 
-# Empty track slots on both sides of every quiet net, against coupling
+# Empty track slots on both sides of every quiet net, against coupling, and
+# of every net kept apart only in the channels
 proc spread {nets} {
     global part
     set slots {}
     foreach net $nets {
-        if {$net in $part(quiet)} {
+        if {$net in $part(quiet) || $net in $part(apart)} {
             if {[lindex $slots end] ne ""} {lappend slots ""}
             lappend slots $net ""
         } else {
@@ -444,32 +447,38 @@ proc row {x0 ybase side elements tapnet {pitch 0}} {
     }
     set x_end [expr {$x - $rule(gap)}]
 
-    # tie strip on the gate side, its stub at the row's left end
+    # tie strip on the gate side, its stub at the row's left end; strip and
+    # well reach as far beyond the last device as before the first, so that
+    # a split row is its own mirror image
     set ya [expr {$y0 + $side * $u_tap}]
     set yb [expr {$y0 + $side * ($u_tap + $rule(tap))}]
     set x_tap [expr {$x0 - 1.2}]
+    set x_tap_end [expr {$x_end + 1.2}]
     if {$tapnet eq "vss"} {
-        rect hvpsd $x_tap $ya [expr {$x_end + 0.3}] $yb
+        rect hvpsd $x_tap $ya $x_tap_end $yb
         rect hvpsc [expr {$x_tap + 0.1}] [expr {($ya + $yb) / 2.0 - 0.1}] \
-            [expr {$x_end + 0.2}] [expr {($ya + $yb) / 2.0 + 0.1}]
+            [expr {$x_tap_end - 0.1}] [expr {($ya + $yb) / 2.0 + 0.1}]
     } else {
-        rect nwell [expr {$x_tap - 0.7}] [expr {$y0 + $side * ($u_ref - $height - 0.7)}] \
-            [expr {$x_end + 1.0}] [expr {$yb + $side * 0.7}]
-        rect hvnsd $x_tap $ya [expr {$x_end + 0.3}] $yb
+        set well_y1 [expr {$y0 + $side * ($u_ref - $height - 0.7)}]
+        set well_y2 [expr {$yb + $side * 0.7}]
+        set part(well,$index) [list [expr {$x_tap - 0.7}] [expr {min($well_y1, $well_y2)}] \
+            [expr {$x_tap_end + 0.7}] [expr {max($well_y1, $well_y2)}]]
+        rect nwell {*}$part(well,$index)
+        rect hvnsd $x_tap $ya $x_tap_end $yb
         rect hvnsc [expr {$x_tap + 0.1}] [expr {($ya + $yb) / 2.0 - 0.1}] \
-            [expr {$x_end + 0.2}] [expr {($ya + $yb) / 2.0 + 0.1}]
+            [expr {$x_tap_end - 0.1}] [expr {($ya + $yb) / 2.0 + 0.1}]
     }
     set ym [expr {($ya + $yb) / 2.0}]
-    rect m1 $x_tap [expr {$ym - 0.15}] [expr {$x_end + 0.3}] [expr {$ym + 0.15}]
+    rect m1 $x_tap [expr {$ym - 0.15}] $x_tap_end [expr {$ym + 0.15}]
     via via1 [expr {$x_tap + 0.4}] $ym
     stub $tapnet [expr {$x_tap + 0.4}] $ym $gate_channel
 
     if {$side > 0} {
         set top_edge [expr {$y0 + $u_end}]
-        part_extent $x_tap $y0 $x_end $top_edge
+        part_extent $x_tap $y0 $x_tap_end $top_edge
     } else {
         set top_edge $y0
-        part_extent $x_tap [expr {$y0 - $u_end}] $x_end $y0
+        part_extent $x_tap [expr {$y0 - $u_end}] $x_tap_end $y0
     }
     return $top_edge
 }
@@ -506,7 +515,9 @@ proc part_end {ports exit} {
     # names, the nets of part(inner) first and those of part(outer) beyond
     # all others, and nets whose spans do not overlap share one. A quiet net keeps
     # the two columns on each side free over its span. An n-side net takes
-    # the mirror image of its p-side net's column.
+    # the mirror image of its p-side net's column. Shared nets start one free
+    # column beyond the last mirrored one, so that both sides of a pair have
+    # the same neighbours.
     array set partner {}
     array set mate {}
     foreach {left right} $part(mirror) {
@@ -518,7 +529,12 @@ proc part_end {ports exit} {
         if {$net in $nets} {lappend order $net}
     }
     foreach net $nets {
-        if {$net ni $part(inner) && $net ni $part(outer) && ![info exists partner($net)]} {
+        if {$net ni $order && $net ni $part(outer) && [info exists mate($net)]} {
+            lappend order $net
+        }
+    }
+    foreach net $nets {
+        if {$net ni $order && $net ni $part(outer) && ![info exists partner($net)]} {
             lappend order $net
         }
     }
@@ -527,15 +543,23 @@ proc part_end {ports exit} {
     }
     array set busy {}
     set k_last -1
+    set k_mirror -2
     set x_left $part(xmin)
     set x_right $part(xmax)
     foreach net $order {
         set need [list $span($net)]
         if {[info exists mate($net)]} {lappend need $span($mate($net))}
         set reach [expr {$net in $part(quiet) ? 2 : 0}]
-        set k [expr {$net in $part(outer) ? $k_last + 1 + $reach : 0}]
+        if {$net in $part(outer)} {
+            set k [expr {$k_last + 1 + $reach}]
+        } elseif {[info exists mate($net)]} {
+            set k 0
+        } else {
+            set k [expr {$k_mirror + 2}]
+        }
         while {![column_free busy $k $reach $need]} {incr k}
         set k_last [expr {max($k_last, $k)}]
+        if {[info exists mate($net)]} {set k_mirror [expr {max($k_mirror, $k + $reach)}]}
         for {set j [expr {max(0, $k - $reach)}]} {$j <= $k + $reach} {incr j} {
             foreach interval $need {lappend busy($j) $interval}
         }
@@ -637,7 +661,7 @@ proc draw_holds {} {
     global hold part
     part_begin fl_hold
     set part(quiet) {cp cn}
-    set part(outer) {cp cn}
+    set part(inner) {cp cn}
     set part(side)  right
     set y [row 0 0 1 [list \
         [list r {*}$hold(rps) vdd hps] \
@@ -665,7 +689,7 @@ proc draw_cmfb {} {
     global cmfb part
     part_begin cmfb_amp
     set part(quiet) {vp vn}
-    set part(outer) {vp vn}
+    set part(inner) {vp vn}
     set part(side)  right
 
     set rl $cmfb(res_l)
@@ -749,16 +773,20 @@ proc draw_pair_c {} {
     set pitch_row [expr {$cap(unit) + $gap_row}]
     set x_inner [expr {$gap_quad / 2.0 + $hu}]
 
-    # fixed quad, bottom plates joined by Metal5 down the middle. The gaps
-    # between cp and cn plates are wider than the rest to cut the plates'
-    # coupling.
+    # fixed quad, bottom plates joined by Metal5 bridges at the far ends of
+    # the middle gap and a narrow spine between them, which keep the plates'
+    # edges and the cp step clear of VSS. The gaps between cp and cn plates
+    # are wider than the rest to cut the plates' coupling.
     foreach {name sx sy} {pfixa -1 1 nfixa 1 1 nfixb -1 -1 pfixb 1 -1} {
         place cap_cmim c_$name [expr {$sx * $xf}] [expr {$sy * $xf}] \
             w $cap(fixed) l $cap(fixed) lmax 80 wmax 80
     }
     set edge [expr {$half_quad + 0.6}]
     set inner [expr {$gap_quad / 2.0 - 0.5}]
-    rect m5 [expr {-$inner}] [expr {-$edge}] $inner $edge
+    foreach sy {-1 1} {
+        rect m5 [expr {-$inner}] [expr {$sy * ($half_quad - 6.0)}] $inner [expr {$sy * $edge}]
+    }
+    rect m5 -0.5 [expr {-$edge}] 0.5 $edge
 
     # cp step across the middle on TopMetal1, cn over it on TopMetal2
     set s [expr {$gap_quad / 2.0 + 2.2}]
@@ -847,13 +875,14 @@ proc draw_pair_c {} {
         }
     }
 
-    # cp and cn leave at the top on TopMetal2 from the inner columns of the
-    # upper quarters
+    # cp and cn leave at the top on TopMetal2 from the upper quarters, cp
+    # from its outer column and cn from its inner one, each near the left
+    # edge of its unit, so that pair C can sit under cell B's inputs
     set y_exit [expr {$row_top + 2.0}]
-    set x_cp [expr {-$x_inner}]
-    set x_cn $x_inner
-    foreach net {cp cn} x [list $x_cp $x_cn] node {p n} side {-1 1} {
-        set y_via [expr {$far($node,$side,0) - 0.3}]
+    set x_cp [expr {-$x_inner - $pitch - $hu + 1.5}]
+    set x_cn [expr {$x_inner - $hu + 1.5}]
+    foreach net {cp cn} x [list $x_cp $x_cn] node {p n} side {-1 1} column {1 0} {
+        set y_via [expr {$far($node,$side,$column) - 0.3}]
         topvia $x $y_via
         vwire m7 $x $y_via $y_exit $strap
         label_on m7 $net $x [expr {$y_exit - 0.5}]
@@ -963,17 +992,22 @@ proc draw_gm {{name gm_cell}} {
     # x is kept apart from s as well, because their coupling acts as a lead
     # in the local loop and moves the inductor's Q at 18 MHz
     set part(quiet)  {inp inn outp outn xp xn}
+    # lm's tracks stay clear of the lead gates, since a coupling of one gate
+    # to lm adds to that side's lead
+    set part(apart)  {lm}
     set part(mirror) {inp inn outp outn xp xn sp sn cop con aop aon ccp ccn acp acn
                       d2p d2n d3p d3n atp atn axp axn}
-    set part(names)  {xp xn sp sn vcg vsc}
-    set part(inner)  {outp inp xp sp cla}
+    set part(names)  {xp xn sp sn vcg vsc lm}
+    set inner        {outp inp xp sp}
+    set inner_high   {outp inp xp sn}
+    set part(inner)  $inner
 
     # output sink cascodes, split like the followers since their drains are
     # the outputs; the cascode diode, the vcg sink and the power-down
     # inverter on the axis
     add_row sinks [split_row n $gm(oc) [repeat 4 {outp vsc cop}] [repeat 4 {outn vsc con}] vss \
         [list \
-            [finger n $gm(vd)  vcg vbn svg] \
+            [finger n $gm(vd)  vcg vbnc svg] \
             [finger n $gm(sd)  vsc vsc asd] \
             [finger n $gm(pdn) pdb pd vss]]] vss
 
@@ -988,7 +1022,15 @@ proc draw_gm {{name gm_cell}} {
         [list [finger p $gm(cmc) ccn vbpc outn] [finger p $gm(cm) acn vcmfb ccn]]] vdd
     add_row input [split_row n $gm(m1) [repeat 4 {xp inp sp}] [repeat 4 {xn inn sn}] vss] \
         vss 0 -1
-    add_row rdeg [list [rppd $gm(rcl) sp cla] [rppd $gm(rg) sp sn]] vss {-3.3 0.0}
+    add_row rdeg [list [rppd $gm(rg) sp sn]] vss {0.0}
+
+    # lead PMOS as a cross-quad in two rows whose far channels face, so that
+    # one well on lm holds both, with dummies at the ends
+    set lead_p [finger p $gm(lead) lm sp lm]
+    set lead_n [finger p $gm(lead) lm sn lm]
+    set lead_dummy [finger p $gm(lead) lm lm lm]
+    add_row lead_low  [list $lead_dummy $lead_p $lead_n $lead_dummy] lm 0 -1
+    add_row lead_high [list $lead_dummy $lead_n $lead_p $lead_dummy] lm
 
     # tails, interleaved
     add_row tail [interleave_row n $gm(t) {sp vbnc atp} {sn vbnc atn} vss] vss
@@ -1006,22 +1048,27 @@ proc draw_gm {{name gm_cell}} {
     # output sink sources, interleaved
     add_row sink_sources [interleave_row n $gm(o) {cop vbnc aop} {con vbnc aon} vss] vss
 
-    # source degeneration and bias resistors
+    # source degeneration and bias resistors; xrlm is two halves in series
+    # so that it is no taller than xrsd
     add_row rmid [list \
         [rppd $gm(ro) vss aop] \
         [rppd $gm(rt) vss atp] \
+        [rppd $gm(rvd) vss svg] \
         [rppd $gm(rt) vss atn] \
         [rppd $gm(ro) vss aon] \
     ] vss
     add_row rshort [list \
         [rppd $gm(rcm) vdd acp] \
-        [rppd $gm(rvd) vss svg] \
         [rppd $gm(rcm) vdd acn] \
     ] vss
+    lassign $gm(rlm) w_lm l_lm
+    set half_lm [list $w_lm [expr {$l_lm / 2.0}]]
     add_row rlong [list \
         [rppd $gm(rx)  vdd axp] \
         [rppd $gm(rsf) vdd asf] \
         [rppd $gm(rsd) vss asd] \
+        [rppd $half_lm vdd -] \
+        [rppd $half_lm lm -] \
         [rppd $gm(rvs) vcg dvg] \
         [rppd $gm(rx)  vdd axn] \
     ] vss
@@ -1029,13 +1076,16 @@ proc draw_gm {{name gm_cell}} {
     # rows carrying pair C's nets sit next to the exit, the input devices
     # first with their gates down
     set y 0.0
-    foreach key {input sinks m23c rdeg lead tail m23 xsrc sink_sources
-                 rmid rshort rlong bypass} {
+    foreach key {input sinks m23c rdeg lead_low lead_high lead tail m23 xsrc
+                 sink_sources rmid rshort rlong bypass} {
         switch $key {
-            lead   {set y [part_mim gm_cl  $gm(cl)  $y cla sn]}
+            lead   {set y [part_mim gm_cl  $gm(cl)  $y sp sn]}
             bypass {set y [part_mim gm_cvg $gm(cvg) $y vcg vdd]}
             default {
                 set part(pair_tracks) [expr {$key in {sinks m23c input m23}}]
+                # sn takes the gate track next to lead_high, as sp does next
+                # to lead_low, so that both lead gates couple alike to lm
+                set part(inner) [expr {$key eq "lead_high" ? $inner_high : $inner}]
                 lassign $rows($key) elements tap places side
                 if {[llength $places] > 1} {
                     set first [lindex [element_size [lindex $elements 0]] 0]
@@ -1044,10 +1094,22 @@ proc draw_gm {{name gm_cell}} {
                     set x0 [expr {-[row_span $elements] / 2.0}]
                 }
                 set y [expr {[row $x0 $y $side $elements $tap $places] + 0.6}]
+                set drawn($key) $part(rows)
             }
         }
     }
-    part_end {inp inn outp outn vcmfb vbn vbnc vbp vbpc pd vdd vss} bottom
+
+    # one well over both lead rows
+    lassign $part(well,$drawn(lead_low)) x1 y1 x2 y2
+    lassign $part(well,$drawn(lead_high)) x3 y3 x4 y4
+    rect nwell [expr {min($x1, $x3)}] $y2 [expr {max($x2, $x4)}] $y3
+
+    # the halves of xrlm joined at their far heads
+    set index $drawn(rlong)
+    lassign $part(pin,${name}_e${index}_3,far) xa ya
+    lassign $part(pin,${name}_e${index}_4,far) xb yb
+    hwire m2 $ya $xa $xb
+    part_end {inp inn outp outn vcmfb vbnc vbp vbpc pd vdd vss} bottom
 }
 
 # ============================================================================
@@ -1096,7 +1158,7 @@ proc draw_top {} {
     set layer(cn) m5
     # a and b lie next to the static pd, and a free track keeps b off the
     # bias lines
-    set signals {a pd b {} vbn vcmfb_a vbnc vbp vbpc}
+    set signals {a pd b {} vcmfb_a vbnc vbp vbpc}
     set k 0
     foreach net $signals {
         if {$net ne ""} {set slot($net) [expr {5.0 + $k * $rule(pitch)}]}
@@ -1107,21 +1169,21 @@ proc draw_top {} {
     set y_parts [expr {$slot(vdd) + 1.7}]
 
     set ports {
-        xa    {inp a inn b outp cp outn cn vcmfb vcmfb_a vbn vbn vbnc vbnc vbp vbp
+        xa    {inp a inn b outp cp outn cn vcmfb vcmfb_a vbnc vbnc vbp vbp
                vbpc vbpc pd pd vdd vdd vss vss}
-        xb    {inp cp inn cn outp b outn a vcmfb vcmb vbn vbn vbnc vbnc vbp vbp
+        xb    {inp cp inn cn outp b outn a vcmfb vcmb vbnc vbnc vbp vbp
                vbpc vbpc pd pd vdd vdd vss vss}
         xcmfb {vp cp vn cn vcm vcm vcmfb vcmfb_a vbn vbn pd pd vdd vdd vss vss}
         xcap  {t0 t0 t1 t1 t2 t2 vss vss cp cp cn cn}
         xhold {a a b b cp cp cn cn pdb pdb vbp vbp vbnc vbnc vdd vdd vss vss}
     }
 
-    # upper row
+    # upper row, the cells 1 um apart
     set x_next 10.0
     foreach {cell name} {gm_cell xa gm_cell xb} {
         lassign $partinfo($cell,box) x1 y1 x2 y2
         place_part $cell $name [expr {$x_next - $x1}] [expr {$y_parts - $y1}]
-        set x_next [expr {$x_next + $x2 - $x1 + 4.0}]
+        set x_next [expr {$x_next + $x2 - $x1 + 1.0}]
     }
     set drops {}
     foreach name {xa xb} {
@@ -1130,21 +1192,21 @@ proc draw_top {} {
         }
     }
 
-    # lower row with its top edge at y = 0: the CMFB, the holds, pair C.
-    # The CMFB's vp lines up with cell A's outp, so that cp spans no more
-    # than the cells and cn no more than cp did before. The row moves by the
-    # least step that keeps every Metal2 riser clear of the drops from above.
+    # lower row with its top edge at y = 0: the CMFB, the holds, pair C, 2 um
+    # apart. Pair C's cn exit lines up with cell B's inn, so that cp spans no
+    # more than the cells and cn only reaches further to the CMFB. The row
+    # moves by the least step that keeps every Metal2 riser clear of the
+    # drops from above.
     foreach net [array names slot] {set level($net) $slot($net)}
     foreach net {cp cn} {set level($net) $bus($net)}
-    foreach net {t0 t1 t2 pdb vcm} {set level($net) 1.0}
+    foreach net {t0 t1 t2 pdb vcm vbn} {set level($net) 1.0}
     set level(vcmb) [expr {$y_parts - 1.0}]
     lassign $partinfo(pair_c,box) px1 py1 px2 py2
     lassign $partinfo(cmfb_amp,box) cx1 cy1 cx2 cy2
     lassign $partinfo(fl_hold,box) hx1 hy1 hx2 hy2
-    set x_hold [expr {$px1 - 4.0 - $hx2}]
-    set x_cmfb [expr {$x_hold + $hx1 - 4.0 - $cx2}]
-    set x_start [expr {[lindex [exit_of xa outp] 0] - $x_cmfb \
-        - [lindex $partinfo(cmfb_amp,exit,vp) 0]}]
+    set x_hold [expr {$px1 - 2.0 - $hx2}]
+    set x_cmfb [expr {$x_hold + $hx1 - 2.0 - $cx2}]
+    set x_start [expr {[lindex [exit_of xb inn] 0] - [lindex $partinfo(pair_c,exit,cn) 0]}]
     for {set step 0} {1} {incr step} {
         set x_mid [expr {$x_start + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.2}]
         set lower [list \
@@ -1180,6 +1242,7 @@ proc draw_top {} {
                 vwire m7 $x $y $bus($net) 2.0
                 topvia $x $bus($net)
                 stack_down $x $bus($net) $layer($net)
+                set stack($net) $x
             } elseif {$net in {cp cn}} {
                 vwire m2 $x $y $bus($net)
                 via via2 $x $bus($net)
@@ -1207,7 +1270,17 @@ proc draw_top {} {
         set x1 [expr {[lindex $xs 0] - 1.0}]
         set x2 [expr {[lindex $xs end] + 1.0}]
         if {$net in {cp cn}} {
+            set x1 [expr {$x1 + 0.85}]
+            set x2 [expr {$x2 - 0.85}]
             hwire $layer($net) $bus($net) $x1 $x2
+            # an exit next to pair C's stack joins its pad, against a notch
+            foreach x $xs {
+                if {abs($x - $stack($net)) < 1.5} {
+                    rect $layer($net) [expr {min($x - 0.15, $stack($net) - 0.5)}] \
+                        [expr {$bus($net) - 0.5}] [expr {max($x + 0.15, $stack($net) + 0.5)}] \
+                        [expr {$bus($net) + 0.5}]
+                }
+            }
             box [um $x1] [um [expr {$bus($net) - 0.1}]] [um [expr {$x1 + 0.2}]] [um [expr {$bus($net) + 0.1}]]
             label $net c $layer($net)
             continue
