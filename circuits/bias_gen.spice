@@ -33,10 +33,13 @@ xgra     gas    vss    vss    rppd w=1u l=19u
 xgnb     gn     gn     gbs    vss  sg13_hv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xgrnb    gbs    vss    vss    rppd w=1u l=19u
 
-* start-up: gst pulls gg down until gn carries current, 2 to 3 uA idle
+* start-up: gst pulls gg down until gn carries current, 2 to 3 uA idle;
+* during the shot a second pull-up starts the loop within 20 ns at
+* 125 C and 3.0 V with bcs passives, where the idle one alone took 50 ns
 xrgst    vdd    gsr    vss    rppd w=0.5u l=500u
 xgpst    gst    pd     gsr    vdd  sg13_hv_pmos w=1u   l=20u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xgnst    gst    gn     vss    vss  sg13_hv_nmos w=10u  l=1u   as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
+xgpsk    gst    shotb  vdd    vdd  sg13_hv_pmos w=1u   l=8u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgnst    gst    gn     vss    vss  sg13_hv_nmos w=20u  l=1u   as=6.8p  ad=6.8p  ps=41.4u pd=41.4u
 xgmst    gg     gst    vss    vss  sg13_hv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
@@ -203,7 +206,7 @@ xmi7n    boostb boost  vss    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p p
 xbn      ntraw  shot   vbn    vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbs      nrep   shot   vbsf   vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbnc     ncrep  shot   vbnc   vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbp      qrep   shotb  vbp    vdd  sg13_hv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+xbp      qrep   shotb  vbp    vdd  sg13_hv_pmos w=24u l=0.5u as=8.16p ad=8.16p ps=48.7u pd=48.7u
 xbpc     pcrep  shotb  vbpc   vdd  sg13_hv_pmos w=8u  l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xbpcn    pcrep  shot   vbpc   vss  sg13_hv_nmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbm      trep   shotb  vcmb   vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -212,7 +215,7 @@ xbm      trep   shotb  vcmb   vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p p
 xdn      vbn    shotb  vbn    vss  sg13_hv_nmos w=1u  l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xds      vbsf   shotb  vbsf   vss  sg13_hv_nmos w=1u  l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdnc     vbnc   shotb  vbnc   vss  sg13_hv_nmos w=1u  l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdp      vbp    shot   vbp    vdd  sg13_hv_pmos w=6u  l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xdp      vbp    shot   vbp    vdd  sg13_hv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.7u pd=24.7u
 xdpc     vbpc   shot   vbpc   vdd  sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdpcn    vbpc   shotb  vbpc   vss  sg13_hv_nmos w=1u  l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdm      vcmb   shot   vcmb   vdd  sg13_hv_pmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
