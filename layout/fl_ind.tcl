@@ -595,7 +595,7 @@ proc part_end {ports exit} {
             set x1 [expr {min($column, $low($net) - 0.15)}]
             set x2 [expr {max($column, $high($net) + 0.15)}]
             hwire m3 $track $x1 $x2
-            via via2 $column $track
+            onto_column $net $column $track
         }
     }
 
@@ -603,18 +603,20 @@ proc part_end {ports exit} {
     foreach record $part(links) {
         lassign $record net x y
         hwire m3 $y $part(column,$net) $x
-        via via2 $part(column,$net) $y
+        onto_column $net $part(column,$net) $y
     }
 
     foreach net $nets {
         lassign $span($net) y1 y2
+        set layer [column_layer $net]
         if {$net in $ports} {
             set y_label [expr {$exit eq "bottom" ? $y1 + 0.3 : $y2 - 0.3}]
-            label_on m2 $net $part(column,$net) $y_label
+            label_on $layer $net $part(column,$net) $y_label
             set partinfo($part(name),exit,$net) \
                 [list $part(column,$net) [expr {$exit eq "bottom" ? $y1 : $y2}]]
+            set partinfo($part(name),layer,$net) $layer
         }
-        vwire m2 $part(column,$net) $y1 $y2
+        vwire $layer $part(column,$net) $y1 $y2
     }
 
     # inner nets named for probes and reports
@@ -623,7 +625,7 @@ proc part_end {ports exit} {
         set x $part(column,$net)
         set y [expr {($y1 + $y2) / 2.0}]
         box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-        label $net c m2
+        label $net c [column_layer $net]
     }
     set part(xmin) $x_left
     set part(xmax) $x_right
@@ -631,6 +633,23 @@ proc part_end {ports exit} {
     set part(ymax) $y_top
     set partinfo($part(name),box) [list $part(xmin) $part(ymin) $part(xmax) $part(ymax)]
     save $part(name)
+}
+
+# A quiet net's column runs on Metal5, furthest from the substrate, and
+# every other column on Metal2
+proc column_layer {net} {
+    global part
+    return [expr {$net in $part(quiet) ? "m5" : "m2"}]
+}
+
+# Via from a Metal3 track or link onto the net's column
+proc onto_column {net x y} {
+    if {[column_layer $net] eq "m5"} {
+        via via3 $x $y
+        via via4 $x $y
+    } else {
+        via via2 $x $y
+    }
 }
 
 # True where column k and, for a quiet net, the reach columns on each side
@@ -887,8 +906,10 @@ proc draw_pair_c {} {
         vwire m7 $x $y_via $y_exit $strap
         label_on m7 $net $x [expr {$y_exit - 0.5}]
     }
-    set partinfo(pair_c,exit,cp) [list $x_cp $y_exit]
-    set partinfo(pair_c,exit,cn) [list $x_cn $y_exit]
+    foreach net {cp cn} x [list $x_cp $x_cn] {
+        set partinfo(pair_c,exit,$net) [list $x $y_exit]
+        set partinfo(pair_c,layer,$net) m7
+    }
 
     # quad bottom plates to vss, down the middle gap past the lower units
     set y_stack [expr {-$y_array - 1.4}]
@@ -1025,10 +1046,12 @@ proc draw_gm {{name gm_cell}} {
     add_row rdeg [list [rppd $gm(rg) sp sn]] vss {0.0}
 
     # lead PMOS as a cross-quad in two rows whose far channels face, so that
-    # one well on lm holds both, with dummies at the ends
+    # one well on lm holds both. The dummies at the ends are 1 um long: they
+    # give the outer gate edges the same neighbours as the inner ones, and
+    # full-length dummies would make this the widest row of the cell.
     set lead_p [finger p $gm(lead) lm sp lm]
     set lead_n [finger p $gm(lead) lm sn lm]
-    set lead_dummy [finger p $gm(lead) lm lm lm]
+    set lead_dummy [list p [lindex [finger p $gm(lead) - - -] 1] 1 lm lm lm]
     add_row lead_low  [list $lead_dummy $lead_p $lead_n $lead_dummy] lm 0 -1
     add_row lead_high [list $lead_dummy $lead_n $lead_p $lead_dummy] lm
 
@@ -1234,20 +1257,29 @@ proc draw_top {} {
     }
 
     # drops and risers from every exit to its slot; pair C's nets go to their
-    # line at the bottom of the channel on TopMetal1 (cp) or TopMetal2 (cn)
+    # lines at the bottom of the channel. Exits on Metal5 (quiet nets) stay on
+    # Metal5 across the channel, except cp from below, which turns to Metal4
+    # under the cn line.
     foreach {name map} $ports {
+        lassign $offset($name) cell
         foreach {local net} $map {
             lassign [exit_of $name $local] x y
+            set from $partinfo($cell,layer,$local)
             if {$name eq "xcap" && $net in {cp cn}} {
                 vwire m7 $x $y $bus($net) 2.0
                 topvia $x $bus($net)
                 stack_down $x $bus($net) $layer($net)
                 set stack($net) $x
+            } elseif {$net in {cp cn} && $y > 0} {
+                vwire m5 $x $y $bus($net)
+                if {$net eq "cp"} {via via4 $x $bus($net)}
             } elseif {$net in {cp cn}} {
-                vwire m2 $x $y $bus($net)
-                via via2 $x $bus($net)
-                via via3 $x $bus($net)
-                if {$net eq "cn"} {via via4 $x $bus($net)}
+                if {$net eq "cp"} {via via4 $x $y}
+                vwire $layer($net) $x $y $bus($net)
+            } elseif {$from eq "m5"} {
+                vwire m5 $x $y $slot($net)
+                via via4 $x $slot($net)
+                via via3 $x $slot($net)
             } elseif {![info exists slot($net)]} {
                 # a port of one part alone is labelled on its exit
                 vwire m2 $x $y $level($net)
@@ -1256,7 +1288,6 @@ proc draw_top {} {
             } else {
                 vwire m2 $x $y $slot($net)
                 via via2 $x $slot($net)
-                if {$net in {vdd vss}} {via via3 $x $slot($net)}
             }
             lappend reach($net) $x
         }
@@ -1276,9 +1307,11 @@ proc draw_top {} {
             # an exit next to pair C's stack joins its pad, against a notch
             foreach x $xs {
                 if {abs($x - $stack($net)) < 1.5} {
-                    rect $layer($net) [expr {min($x - 0.15, $stack($net) - 0.5)}] \
-                        [expr {$bus($net) - 0.5}] [expr {max($x + 0.15, $stack($net) + 0.5)}] \
-                        [expr {$bus($net) + 0.5}]
+                    foreach metal [lsort -unique [list m5 $layer($net)]] {
+                        rect $metal [expr {min($x - 0.15, $stack($net) - 0.5)}] \
+                            [expr {$bus($net) - 0.5}] [expr {max($x + 0.15, $stack($net) + 0.5)}] \
+                            [expr {$bus($net) + 0.5}]
+                    }
                 }
             }
             box [um $x1] [um [expr {$bus($net) - 0.1}]] [um [expr {$x1 + 0.2}]] [um [expr {$bus($net) + 0.1}]]
@@ -1293,13 +1326,13 @@ proc draw_top {} {
         }
     }
     foreach net {vss vdd} {
+        hwire m3 $slot($net) $x_min $x_max 1.2
         hwire m4 $slot($net) $x_min $x_max 1.2
-        hwire m5 $slot($net) $x_min $x_max 1.2
         for {set x [expr {$x_min + 1.0}]} {$x < $x_max - 1.0} {set x [expr {$x + 5.0}]} {
-            rect via4 [expr {$x - 0.1}] [expr {$slot($net) - 0.1}] \
+            rect via3 [expr {$x - 0.1}] [expr {$slot($net) - 0.1}] \
                 [expr {$x + 0.1}] [expr {$slot($net) + 0.1}]
         }
-        label_on m5 $net [expr {$x_min + 0.5}] $slot($net)
+        label_on m4 $net [expr {$x_min + 0.5}] $slot($net)
     }
     save fl_ind
 }
