@@ -766,20 +766,25 @@ proc draw_cmfb {} {
 }
 
 # ----------------------------------------------------------------------------
-# Pair C: one cmim array in four cross-coupled quarters
+# Pair C: one cmim array under a cross-coupled quad
 # ----------------------------------------------------------------------------
-# The four fixed plates form a quad, cp at top left and bottom right. Each
-# fixed plate has two columns of its own node's units on its outer side, so
-# that both nodes have their centroid in the middle and a gradient moves them
-# alike. The top plates of a quarter are strapped on TopMetal1 across the
-# gaps. cp's two quarters meet through a TopMetal1 step across the middle of
-# the quad and cn's through TopMetal2 over it, and each node leaves at the
-# top on TopMetal2. Bottom plates leave through Via4
-# outside the MIM, because Via4 must stay 0.81 um from a MIM edge, and run on
-# Metal4 down the gaps to the switch row beyond the units.
+# The four fixed plates form a quad, cp at top left and bottom right, so that
+# a gradient moves both nodes' fixed parts alike. cp's two plates meet through
+# a TopMetal1 step across the middle of the quad and cn's through TopMetal2
+# over it. The units sit in four rows under the quad, each node's in two
+# columns under its lower plate (cn left, cp right), the two nodes mirrored,
+# with their top plates strapped on TopMetal1 across the gaps. All switches
+# sit in one row under the units, so the top of the quad faces the channel
+# and each node leaves from its upper plate with no wiring over the array.
+# Bottom plates leave through Via4 outside the MIM, because Via4 must stay
+# 0.81 um from a MIM edge, and run on Metal4 down the gaps to the switch row:
+# units of the two inner rows on the side away from the middle, those of the
+# two outer rows on the side towards it.
 proc draw_pair_c {} {
     global cap part partinfo
     part_begin pair_c
+    # columns on the right, so that the CMFB and the holds reach close
+    set part(side) right
     set hu [expr {$cap(unit) / 2.0}]
     set hf [expr {$cap(fixed) / 2.0}]
     set gap_quad 8.0
@@ -792,10 +797,10 @@ proc draw_pair_c {} {
     set pitch_row [expr {$cap(unit) + $gap_row}]
     set x_inner [expr {$gap_quad / 2.0 + $hu}]
 
-    # fixed quad, bottom plates joined by Metal5 bridges at the far ends of
-    # the middle gap and a narrow spine between them, which keep the plates'
-    # edges and the cp step clear of VSS. The gaps between cp and cn plates
-    # are wider than the rest to cut the plates' coupling.
+    # fixed quad, bottom plates joined in pairs by Metal5 bridges at the far
+    # ends of the middle gap, each bridge linked to VSS under its plates. The
+    # gaps between cp and cn plates are wider than the rest to cut the
+    # plates' coupling.
     foreach {name sx sy} {pfixa -1 1 nfixa 1 1 nfixb -1 -1 pfixb 1 -1} {
         place cap_cmim c_$name [expr {$sx * $xf}] [expr {$sy * $xf}] \
             w $cap(fixed) l $cap(fixed) lmax 80 wmax 80
@@ -803,9 +808,12 @@ proc draw_pair_c {} {
     set edge [expr {$half_quad + 0.6}]
     set inner [expr {$gap_quad / 2.0 - 0.5}]
     foreach sy {-1 1} {
+        set y_bridge [expr {$sy * ($half_quad - 3.0)}]
         rect m5 [expr {-$inner}] [expr {$sy * ($half_quad - 6.0)}] $inner [expr {$sy * $edge}]
+        via via4 0 $y_bridge
+        via via3 0 $y_bridge
+        link vss 0 $y_bridge
     }
-    rect m5 -0.5 [expr {-$edge}] 0.5 $edge
 
     # cp step across the middle on TopMetal1, cn over it on TopMetal2
     set s [expr {$gap_quad / 2.0 + 2.2}]
@@ -817,106 +825,82 @@ proc draw_pair_c {} {
     topvia [expr {-$c}] [expr {-$c}]
     rect m7 [expr {-$c - 1.0}] [expr {-$c - 1.0}] [expr {$c + 1.0}] [expr {$c + 1.0}]
 
-    # units: node, side, vertical side, slots (inner column, outer column)
-    # of the row next to the quad, then of the outer row
-    set quarters {
-        p -1  1 {0a 2a 1a 2b}
-        n  1  1 {1b 2c 2d -}
-        n -1 -1 {0a 2a 1a 2b}
-        p  1 -1 {1b 2c 2d -}
-    }
-    array set switches {low {} high {}}
-    foreach {node sx sy bits} $quarters {
+    # units: slots of the inner and outer column, row by row from the quad
+    set bits {0a 2a 1a 2b 1b 2c 2d -}
+    set switches {}
+    foreach node {n p} sx {-1 1} {
         set k 0
         foreach bit $bits {
             set column [expr {$k % 2}]
             set r [expr {$k / 2}]
             incr k
-            set x [expr {$sx * ($x_inner + $column * $pitch)}]
-            set y [expr {$sy * ($half_quad + $gap_row + $hu + $r * $pitch_row)}]
             if {$bit eq "-"} continue
+            set x [expr {$sx * ($x_inner + $column * $pitch)}]
+            set y [expr {-($half_quad + $gap_row + $hu + $r * $pitch_row)}]
             set unit "$node$bit"
             place cap_cmim c_$unit $x $y w $cap(unit) l $cap(unit)
 
             # top plate strapped towards the quad
-            set y_near [expr {$y - $sy * ($hu + $gap_row + 1.0)}]
-            vwire m6 $x $y_near $y $strap
-            set far($node,$sx,$column) [expr {$y + $sy * ($hu - 1.0)}]
+            vwire m6 $x [expr {$y + $hu + $gap_row + 1.0}] $y $strap
 
             # Metal5 tab and via outside the MIM, Metal4 down the gap
-            set x_via [expr {$x + $sx * ($hu + 0.95 + $r * 1.3)}]
-            rect m5 [expr {$x + $sx * $hu}] [expr {$y - 0.26}] \
-                [expr {$x_via + $sx * 0.15}] [expr {$y + 0.26}]
+            set out [expr {($r < 2) == ($column == 0) ? $sx : -$sx}]
+            set x_via [expr {$x + $out * ($hu + 0.95 + ($r % 2) * 1.05)}]
+            rect m5 [expr {$x + $out * $hu}] [expr {$y - 0.26}] \
+                [expr {$x_via + $out * 0.15}] [expr {$y + 0.26}]
             via via4 $x_via $y
-            lappend switches([expr {$sy < 0 ? "low" : "high"}]) [list $unit $x_via $y]
+            lappend switches [list $unit $x_via $y]
         }
     }
-    set y_array [expr {$half_quad + $gap_row + 2 * $pitch_row - $gap_row + 0.6}]
+    set y_array [expr {$half_quad + 4 * $pitch_row + 0.6}]
 
-    # switch rows, the lower units' under the array and the upper units'
-    # over it, one Metal3 track per unit
-    set row_top 0
-    foreach group {low high} side {-1 1} {
-        set records [lsort -real -index 1 $switches($group)]
-        set count [llength $records]
-        set elements {}
-        foreach record $records {
-            set gate "t[string index [lindex $record 0] 1]"
-            lappend elements [list n $cap(switch_w) $cap(switch_l) - $gate vss]
+    # switch row under the array, one Metal3 track per unit
+    set records [lsort -real -index 1 $switches]
+    set count [llength $records]
+    set elements {}
+    foreach record $records {
+        set gate "t[string index [lindex $record 0] 1]"
+        lappend elements [list n $cap(switch_w) $cap(switch_l) - $gate vss]
+    }
+    set y_tracks [expr {-$y_array - 1.5}]
+    set y_near [expr {$y_tracks - (($count - 1) * 0.8 + 1.0)}]
+    set y_bottom [expr {$y_near - [row_height $elements vss]}]
+    # each switch under its own Metal4 line
+    set places {}
+    foreach record $records {
+        set x [expr {[lindex $record 1] + 0.4}]
+        if {[llength $places] && $x < [lindex $places end] + 2.2} {
+            set x [expr {[lindex $places end] + 2.2}]
         }
-        set y_tracks [expr {$side * ($y_array + 3.0)}]
-        set y_near [expr {$y_tracks + $side * (($count - 1) * 0.8 + 1.0)}]
-        set height [row_height $elements vss]
-        set ybase [expr {$side > 0 ? $y_near : $y_near - $height}]
-        # each switch under its own Metal4 line
-        set places {}
-        foreach record $records {
-            set x [expr {[lindex $record 1] + 0.4}]
-            if {[llength $places] && $x < [lindex $places end] + 2.2} {
-                set x [expr {[lindex $places end] + 2.2}]
-            }
-            lappend places $x
-        }
-        set top [row [expr {[lindex $places 0] - 1.0}] $ybase $side $elements vss $places]
-        if {$side > 0} {set row_top $top} else {set y_bottom $ybase}
-        set index $part(rows)
-        set k 0
-        foreach record $records {
-            lassign $record unit x_via y_via
-            lassign $part(pin,pair_c_e${index}_$k,d) xd yd
-            set y_track [expr {$y_tracks + $side * $k * 0.8}]
-            vwire m4 $x_via $y_via $y_track
-            via via3 $x_via $y_track
-            hwire m3 $y_track $x_via $xd
-            via via2 $xd $y_track
-            vwire m2 $xd $yd $y_track
-            incr k
-        }
+        lappend places $x
+    }
+    row [expr {[lindex $places 0] - 1.0}] $y_bottom -1 $elements vss $places
+    set index $part(rows)
+    set k 0
+    foreach record $records {
+        lassign $record unit x_via y_via
+        lassign $part(pin,pair_c_e${index}_$k,d) xd yd
+        set y_track [expr {$y_tracks - $k * 0.8}]
+        vwire m4 $x_via $y_via $y_track
+        via via3 $x_via $y_track
+        hwire m3 $y_track $x_via $xd
+        via via2 $xd $y_track
+        vwire m2 $xd $yd $y_track
+        incr k
     }
 
-    # cp and cn leave at the top on TopMetal2 from the upper quarters, cp
-    # from its outer column and cn from its inner one, each near the left
-    # edge of its unit, so that pair C can sit under cell B's inputs
-    set y_exit [expr {$row_top + 2.0}]
-    set x_cp [expr {-$x_inner - $pitch - $hu + 1.5}]
-    set x_cn [expr {$x_inner - $hu + 1.5}]
-    foreach net {cp cn} x [list $x_cp $x_cn] node {p n} side {-1 1} column {1 0} {
-        set y_via [expr {$far($node,$side,$column) - 0.3}]
-        topvia $x $y_via
-        vwire m7 $x $y_via $y_exit $strap
-        label_on m7 $net $x [expr {$y_exit - 0.5}]
-    }
+    # cp and cn leave the top edges of the upper plates on TopMetal1, cp near
+    # the left end of its plate and cn near the left end of its own, so that
+    # pair C can sit under cell B's inputs
+    set y_exit [expr {$half_quad + 2.0}]
+    set x_cp [expr {-$half_quad + 1.5}]
+    set x_cn [expr {$gap_quad / 2.0 + 1.5}]
     foreach net {cp cn} x [list $x_cp $x_cn] {
+        vwire m6 $x [expr {$half_quad - 1.0}] $y_exit $strap
+        label_on m6 $net $x [expr {$y_exit - 0.5}]
         set partinfo(pair_c,exit,$net) [list $x $y_exit]
-        set partinfo(pair_c,layer,$net) m7
+        set partinfo(pair_c,layer,$net) m6
     }
-
-    # quad bottom plates to vss, down the middle gap past the lower units
-    set y_stack [expr {-$y_array - 1.4}]
-    vwire m5 0 [expr {-$half_quad}] $y_stack 1.0
-    via via4 0 $y_stack
-    via via3 0 $y_stack
-    link vss 0 $y_stack
 
     set x_edge [expr {$x_inner + $pitch + $hu + 3.5}]
     part_extent [expr {-$x_edge}] $y_bottom $x_edge [expr {$y_exit - 1.0}]
@@ -1266,8 +1250,7 @@ proc draw_top {} {
             lassign [exit_of $name $local] x y
             set from $partinfo($cell,layer,$local)
             if {$name eq "xcap" && $net in {cp cn}} {
-                vwire m7 $x $y $bus($net) 2.0
-                topvia $x $bus($net)
+                vwire m6 $x $y $bus($net) 2.0
                 stack_down $x $bus($net) $layer($net)
                 set stack($net) $x
             } elseif {$net in {cp cn} && $y > 0} {
