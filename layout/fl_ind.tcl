@@ -708,7 +708,7 @@ proc draw_cmfb {} {
     global cmfb part
     part_begin cmfb_amp
     set part(quiet) {vp vn}
-    set part(inner) {vp vn}
+    set part(inner) {vn vp}
     set part(side)  right
 
     set rl $cmfb(res_l)
@@ -1168,12 +1168,12 @@ proc draw_top {} {
     set signals {a pd b {} vcmfb_a vbnc vbp vbpc}
     set k 0
     foreach net $signals {
-        if {$net ne ""} {set slot($net) [expr {5.0 + $k * $rule(pitch)}]}
+        if {$net ne ""} {set slot($net) [expr {4.4 + $k * $rule(pitch)}]}
         incr k
     }
-    set slot(vss) [expr {$slot([lindex $signals end]) + 1.7}]
-    set slot(vdd) [expr {$slot(vss) + 2.2}]
-    set y_parts [expr {$slot(vdd) + 1.7}]
+    set slot(vss) [expr {$slot([lindex $signals end]) + 1.4}]
+    set slot(vdd) [expr {$slot(vss) + 2.0}]
+    set y_parts [expr {$slot(vdd) + 1.4}]
 
     set ports {
         xa    {inp a inn b outp cp outn cn vcmfb vcmfb_a vbnc vbnc vbp vbp
