@@ -138,9 +138,13 @@ drives the trim part of cell A's output loads. Its vcm-side load is a
 0.5 PU diode beside a 1.5 PU copy of the signal side's 2 PU diode, which
 gives seven times the gain of a plain diode load. Its reference is the input
 common mode, taken at INP and INN through 2 x 100 kohm, so that pair C sits
-at the ladder's level at every supply. Cell B has no CMFB. Its trim loads sit
-at vcmb, the level that balances its outputs, and its residual common-mode
-current flows into the terminations.
+at the ladder's level at every supply. The CMFB's tail comes from the
+transconductance reference, like the cells' currents, so that its balanced
+output stays at the level that cell A's trim needs; fed from the pin, it left
+pair C 11 mV below its reference at ff_hot. Cell B has no CMFB. Its trim
+loads sit at vcmb, the level that balances its outputs, and its residual
+common-mode current, within 1.4 uA at the corners and crossings of process
+and passives (schematic), flows into the terminations.
 
 3.5 Power-down and wake
 -----------------------
@@ -148,7 +152,11 @@ current flows into the terminations.
 PD high pulls every bias line to its rail and closes switches from N1 to N2
 and to both nodes of pair C in each floating inductor, so that N2 keeps a DC
 level and the CMFB starts near its final level. After PD falls, bias_gen
-drives its lines from a faster replica for about 0.25 us. The holds open
+starts its transconductance reference, with a second start-up pull-up that
+acts during the shot, and drives its lines from a faster replica for about
+0.25 us. gm_cell's load lines (vbp, vbpc, vcmb) settle ahead of its tail
+line (vbnc), and every line within 0.23 us, at the five corners and the
+crossings (bias_gen bench, schematic). The holds open
 only once a replica of one tail unit outruns 0.8 of an X-source unit, that
 is once the tails can carry M2's share, and they behave the same way at
 power-on, when the supply ramps up with PD low. The output tone is within
