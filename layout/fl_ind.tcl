@@ -778,8 +778,8 @@ proc draw_cmfb {} {
 # and each node leaves from its upper plate with no wiring over the array.
 # Bottom plates leave through Via4 outside the MIM, because Via4 must stay
 # 0.81 um from a MIM edge, and run on Metal4 down the gaps to the switch row:
-# units of the two inner rows on the side away from the middle, those of the
-# two outer rows on the side towards it.
+# from the two rows next to the quad down the gap between a node's columns,
+# from the other two down the middle gap (inner column) or the outer side.
 proc draw_pair_c {} {
     global cap part partinfo
     part_begin pair_c
@@ -843,7 +843,7 @@ proc draw_pair_c {} {
             # top plate strapped towards the quad
             vwire m6 $x [expr {$y + $hu + $gap_row + 1.0}] $y $strap
 
-            # Metal5 tab and via outside the MIM, Metal4 down the gap
+            # Metal5 tab and via outside the MIM, Metal4 down a gap
             set out [expr {($r < 2) == ($column == 0) ? $sx : -$sx}]
             set x_via [expr {$x + $out * ($hu + 0.95 + ($r % 2) * 1.05)}]
             rect m5 [expr {$x + $out * $hu}] [expr {$y - 0.26}] \
@@ -1033,9 +1033,10 @@ proc draw_gm {{name gm_cell}} {
     # one well on lm holds both. The dummies at the ends are 1 um long: they
     # give the outer gate edges the same neighbours as the inner ones, and
     # full-length dummies would make this the widest row of the cell.
+    lassign $gm(lead) w_lead l_lead fingers
     set lead_p [finger p $gm(lead) lm sp lm]
     set lead_n [finger p $gm(lead) lm sn lm]
-    set lead_dummy [list p [lindex [finger p $gm(lead) - - -] 1] 1 lm lm lm]
+    set lead_dummy [list p [expr {double($w_lead) / $fingers}] 1 lm lm lm]
     add_row lead_low  [list $lead_dummy $lead_p $lead_n $lead_dummy] lm 0 -1
     add_row lead_high [list $lead_dummy $lead_n $lead_p $lead_dummy] lm
 
@@ -1122,12 +1123,12 @@ proc draw_gm {{name gm_cell}} {
 # ============================================================================
 # fl_ind: parts, the channel between the two rows, power rails
 # ============================================================================
-# Cell A and cell B sit side by side above the channel, in the same
-# orientation. Under it sit the CMFB, the holds and pair C, each with pair
-# C's nets on its side next to pair C. Pair C's nets run at the bottom of the channel,
-# cp on Metal4 and cn on Metal5, thin lines that each span little more than
-# the distance between the cells. Signals cross on Metal3 tracks and power
-# on Metal4 with Metal5 over it.
+# Cell A and cell B sit side by side above the channel, 1 um apart, in the
+# same orientation. Under it sit the CMFB, the holds and pair C, with pair C
+# under cell B's inputs. Pair C's nets run at the bottom of the channel, cp
+# on Metal4 and cn on Metal5: cp spans the distance between the cells and cn
+# reaches on to the CMFB. Signals cross on Metal3 tracks and power on Metal3
+# with Metal4 over it.
 
 proc place_part {cell name dx dy} {
     global offset
@@ -1284,8 +1285,9 @@ proc draw_top {} {
         set x1 [expr {[lindex $xs 0] - 1.0}]
         set x2 [expr {[lindex $xs end] + 1.0}]
         if {$net in {cp cn}} {
-            set x1 [expr {$x1 + 0.85}]
-            set x2 [expr {$x2 - 0.85}]
+            # pair C's lines end at their last vias
+            set x1 [expr {[lindex $xs 0] - 0.15}]
+            set x2 [expr {[lindex $xs end] + 0.15}]
             hwire $layer($net) $bus($net) $x1 $x2
             # an exit next to pair C's stack joins its pad, against a notch
             foreach x $xs {
