@@ -76,7 +76,7 @@ set gm(rvd)    {1    47.5}       ;# xrvd
 set gm(rsf)    {1    67}         ;# xrsf
 set gm(rsd)    {1    125}        ;# xrsd
 set gm(rg)     {2    11.85}      ;# xrg
-set gm(lead)   {20   7.2   2}    ;# xclp xcln
+set gm(lead)   {20   5     2}    ;# xclp xcln
 set gm(rlm)    {0.5  200}        ;# xrlm
 set gm(cl)     5                 ;# xcl, square side
 set gm(cvg)    15                ;# xcvg, square side
