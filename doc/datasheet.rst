@@ -631,31 +631,48 @@ and line filter, but the wake and start rows are met at every corner.
 ==========
 
 One floating inductor is drawn by layout/fl_ind.tcl from the kit's device
-generators and occupies 123,660 um2. It is DRC clean in the kit's deck and
-matches its schematic in LVS (``signoff run signoff/fl_ind.toml``). The two
-gm_cells sit side by side with mirrored followers, interleaved tails, X
-sources and sinks, and the degeneration resistor and lead on the centre
-line. Pair C is one cmim array in four cross-coupled quarters around the
-fixed plates, with the CMFB and the holds beside it. The layout is shown in
-the following figure.
+generators and occupies 178.2 x 710.7 um (126,614 um2). It is DRC clean in
+the kit's deck and matches its schematic in LVS (``signoff run
+signoff/fl_ind.toml``). The two gm_cells sit side by side with mirrored
+followers, interleaved tails, X sources and sinks, and the degeneration
+resistor and lead on the centre line. The lead's two PMOS form a cross-quad
+in two rows in one well on lm, with 1 um dummies at the ends, so that each
+row is common-centroid and its own mirror image with sp and sn exchanged.
+Pair C is one cmim array whose fixed plates form a cross-coupled quad, with
+every trim unit in four rows under it and one switch row at the bottom, so
+that cp and cn leave straight from the upper plates. Its units are mirrored
+left to right (cn left, cp right) rather than cross-coupled, so each bit
+matches in height only. The CMFB and the holds sit beside pair C. The
+layout is shown in the following figure.
 
 .. image:: fl_ind_layout.png
 
-The extraction gives the wiring below, against the schematic's estimates
-(extracted, a flat extraction of the drawing at commit e997921). The wiring
-of pair C is in the drawn capacitor's cpar (0.21 pF in all).
+The extraction gives the wiring below, each net's capacitance to every
+other net with the devices' own capacitance taken out, beside the
+schematic's estimates (extracted, a flat extraction of the drawing at
+commit ad6ea7e, with the lead at 7.2 um; the earlier drawing in brackets,
+commit 68b7ffe). Pair C's figure is to VSS alone, as the plan counts it;
+to every net it is 35.4 and 35.7 fF. The wiring of pair C is in the drawn
+capacitor's cpar (0.21 pF in all).
 
-=========================  =========  ========
-Net                        Extracted  Estimate
-=========================  =========  ========
-cp, cn (wiring only)       57 fF      25 fF
-x (M1 drain, M2/M3 gates)  34 fF      3 fF
-s (source of M1)           48 fF      5 fF
-vcg                        85 fF      5 fF
-vsc                        53 fF      5 fF
-gm_cell outputs            18 fF      10 fF
-a, b                       48, 38 fF  30 fF
-=========================  =========  ========
+=========================  =====================  ========
+Net                        Extracted              Estimate
+=========================  =====================  ========
+cp, cn (to VSS)            48.1, 49.5 fF (57)     in cpar
+x (M1 drain, M2/M3 gates)  24.2, 24.1 fF          24 fF
+s (source of M1)           44.5, 41.8 fF          43 fF
+vcg                        82.0 fF                82 fF
+vsc                        55.2 fF                55 fF
+lm (lead wells)            63.6 fF                64 fF
+gm_cell outputs            12.2, 11.9 fF          12 fF
+a, b                       37.2, 24.8 fF          30 fF
+=========================  =====================  ========
+
+The extracted devices carry less fringe capacitance than the schematic's,
+because the sign-off simulates them with the kit's post-layout setting and
+Magic extracts less in its place. At X this removes more lag than the
+extraction's wiring adds, so the lead's PMOS are 5 um long, where the
+schematic alone would centre them near 7 um.
 
 11. Bench cost
 ==============
