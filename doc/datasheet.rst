@@ -171,69 +171,67 @@ figure (extracted, the records run).
 
 The figures below are extracted: every filter bench ran the drawn
 inductor's extraction in both halves, with schematic netlists of the other
-blocks. They were made by ``signoff sim signoff/ladder.toml BENCH --corner
-CORNER``, one bench and corner per run, at commit 68b7ffe, and the
-common-mode start at commit f39375d after the start bench was mended. Each
+blocks. They come from ``make signoff`` (``signoff run`` on both
+configurations) at commit b73c6c7, which ended SIGNOFF PASS on both. Each
 response figure is at the trim code that the 27 C search picked for that
 process.
 
 ====================================  =====  ======  ======  =======  =======  ======  ============
 Row                                   Unit   tt      ss_hot  ss_cold  ff_cold  ff_hot  Limit
 ====================================  =====  ======  ======  =======  =======  ======  ============
-Trim code                                    3       0       0        6        6
--3 dB frequency                       MHz    23.72   24.15   25.04    24.56    23.18   21.6 to 26.4
-Passband ripple to 18 MHz             dB     0.250   0.185   0.453    0.191    0.324   at most 0.6
-Attenuation at 40 MHz                 dB     26.43   27.70   27.99    29.20    23.09   at least 17
-Gain at 1 MHz                         dB     -7.52   -7.66   -7.53    -7.44    -7.56   at least -10
-HD3, 5 MHz, 300 mVpp                  dBc    -77.5   -72.8   -83.5    -78.0    -63.7   at most -40
-Input-referred noise, 1 to 20 MHz     uVrms  147.8   181.2   133.2    121.2    169.4   at most 200
+Trim code                                    3       1       1        6        6
+-3 dB frequency                       MHz    24.27   22.98   23.85    24.82    23.78   21.6 to 26.4
+Passband ripple to 18 MHz             dB     0.147   0.194   0.151    0.187    0.145   at most 0.6
+Attenuation at 40 MHz                 dB     26.89   23.07   25.04    30.05    25.69   at least 17
+Gain at 1 MHz                         dB     -7.52   -7.66   -7.53    -7.44    -7.55   at least -10
+HD3, 5 MHz, 300 mVpp                  dBc    -80.5   -80.1   -75.7    -80.8    -76.2   at most -40
+Input-referred noise, 1 to 20 MHz     uVrms  150.6   192.1   138.8    123.2    170.5   at most 200
 Wake error at 1.5 us                  dB     <0.001  <0.001  <0.001   <0.001   <0.001  at most 0.5
-CMFB common-mode error 1 us after PD  mV     2.79    3.11    6.73     2.42     2.16    at most 20
-Inductance against C/Gm^2 at 5 MHz    %      3.51    3.30    3.25     3.84     4.03    at most 5
-Inductor Q at 18 MHz, code 3                 46.5    56.8    17.2     75.2     -29.2
-Model -3 dB frequency error           %      0.39    1.09    0.26     0.27     0.05    at most 3
+CMFB common-mode error 1 us after PD  mV     3.23    6.36    3.43     2.84     6.39    at most 20
+Inductance against C/Gm^2 at 5 MHz    %      3.43    3.20    3.19     3.77     3.78    at most 5
+Inductor 1/Q at 18 MHz, code 0               -0.0007 -0.0149 -0.0055  0.0081   -0.0050 -0.02 to 0.02
+Inductor 1/Q at 18 MHz, code 3               0.0002  -0.0132 -0.0047  0.0087   -0.0041 -0.02 to 0.02
+Inductor 1/Q at 18 MHz, code 7               0.0007  -0.0121 -0.0043  0.0090   -0.0035 -0.02 to 0.02
+Model -3 dB frequency error           %      1.45    1.19    1.37     1.45     1.27    at most 3
 ====================================  =====  ======  ======  =======  =======  ======  ============
 
-The last row compares the model with the transistors (model against
-extracted, the records run), the larger error of the searched code and
-code 7 (section 7.3).
+The inductance and 1/Q rows are those of signoff/fl_ind.toml; the ladder
+configuration's port bench gives the same inductance within 0.02%. 1/Q
+moves by less than 0.003 from code 0 to code 7 and in one direction, so
+codes 0 and 7 bound the searched codes (1 at the slow and 6 at the fast
+process). The smallest magnitude of Q is 67, at ss_hot and code 0. The
+model row compares the model with the transistors (model against
+extracted), the larger error of the searched code and code 7 (section 7.3).
 
-Over ten mismatch samples at each corner the response stays inside its rows,
-as the following table shows (extracted, the same runs).
-
-========  ==============  ==============  ==============
-Corner    f3db, MHz       Ripple, dB      Atten40, dB
-========  ==============  ==============  ==============
-tt        23.62 to 24.02  0.209 to 0.281  25.92 to 27.33
-ss_hot    22.29 to 24.31  0.144 to 0.358  23.12 to 28.53
-ss_cold   23.22 to 25.14  0.428 to 0.565  25.33 to 28.32
-ff_cold   24.45 to 24.89  0.176 to 0.205  28.45 to 30.81
-ff_hot    23.06 to 23.47  0.291 to 0.372  22.80 to 23.70
-========  ==============  ==============  ==============
+Over ten mismatch samples at tt the response stays inside its rows: -3 dB
+frequency 24.15 to 24.40 MHz, ripple 0.142 to 0.170 dB and attenuation at
+40 MHz 26.33 to 27.81 dB (extracted, the same run). The mismatch at ss_cold
+over forty samples and the inductor's Q over ten samples at tt are in
+section 8. The other corners' mismatch runs belong to the design before
+the transconductance reference and were not run again.
 
 The response at the searched code at every corner is shown in the
 following figure. The solid lines are the transistors (extracted), from
 the model bench's runs of the whole filter, and the dashed lines are the
-model with the parameters of the same corner (the records run).
+model with the parameters of the same corner (the records run, which is
+of the design before the transconductance reference; it was not made
+again).
 
 .. image:: response_corners.png
 
-The -3 dB frequency at the middle code at tt (function_tt) is 23.72 MHz
+The -3 dB frequency at the middle code at tt (function_tt) is 24.28 MHz
 with a gain of -7.52 dB at 1 MHz (function_gain_tt), the supply current at
-3.3 V and 27 C is 3.51 mA at tt, and the power-down current at ff_hot is
-0.126 uA (extracted, the same commit). Section 11 lists the figures again
-after the benches were made cheaper, at tt, ss_cold and ff_hot. The inductor's
-Q is negative at ff_hot, where the local loops lag most, and stays open.
+3.3 V and 27 C is 3.57 mA at tt and 3.25 to 3.98 mA over the processes, and
+the power-down current at ff_hot is 0.138 uA (extracted, the same run).
 
 The local loops do not include the drawn inductor, so their phase margins
-are schematic figures, from the gm_loop bench at commits b75b001 (tt) and
-4b56b29 (the other corners) and the cmfb_loop bench at commit 8ad6cab.
+are schematic figures, from the same run.
 
 =========================  =====  ======  ======  =======  =======  ======  ===========
 Row                        Unit   tt      ss_hot  ss_cold  ff_cold  ff_hot  Limit
 =========================  =====  ======  ======  =======  =======  ======  ===========
-Local loop phase margin    deg    66.5    69.5    63.5     65.4     73.7    at least 45
-CMFB phase margin          deg    58.2    61.4    60.6     55.2     56.0    at least 45
+Local loop phase margin    deg    65.7    67.1    65.9     64.4     67.6    at least 45
+CMFB phase margin          deg    58.2    61.5    61.4     54.9     55.0    at least 45
 =========================  =====  ======  ======  =======  =======  ======  ===========
 
 5. Noise

@@ -357,6 +357,20 @@ schematic with the extraction's wire estimates, 1/Q then lies within
 -0.016 to +0.021 over the five corners and the five crossings of process,
 passives and supply (commit ee6864a).
 
+32. The lead on the extraction
+==============================
+
+Drawn with the lead's PMOS at 7.2 um, the extracted inductor gave 1/Q of
+0.026 to 0.034 at 18 MHz, outside the window at every corner (port bench,
+commit ad6ea7e). The sign-off simulates extracted devices with the kit's
+post-layout setting, which leaves out the model's own fringe capacitance,
+and Magic extracts much less in its place, about 0.2 fF against 1.2 fF on a
+10 um finger. At X that removed more lag than the drawn wiring added: on
+the schematic the setting alone moved 1/Q at tt from -0.013 to +0.022. The
+lead's PMOS are now 5 um long, and the extracted 1/Q lies within -0.015
+and +0.009 at the five corners and codes 0, 3 and 7 (``make signoff``,
+commit b73c6c7).
+
 30. gm_cell HD3 at ff_hot
 =========================
 
@@ -379,8 +393,17 @@ VDD within the shot, so the line was left 54 mV high and crept in through
 its filter. The bench's loads were also far from the circuit: 6 pF on vbp
 against about 2 pF of X-source gates, and 2 pF on vbnc against about 3 pF.
 The loads now follow the gate areas, vbp's replica has nine units, and
-vbnc and vcmb take a replica of their own from the reference. gm_cell's
-load lines vbp, vbpc and vcmb settle 29 to 35 ns ahead of its tail line
-vbnc at the five corners, and vbp within 0.23 us (bias_gen bench,
-schematic). vbn and vbsf, fed from the pin, bias only cmfb_amp and sf_buf
-and settle first, so the bench now compares the load lines with vbnc.
+vbnc and vcmb take a replica of their own from the reference. vbn and vbsf,
+fed from the pin, bias only cmfb_amp and sf_buf and settle first, so the
+bench now compares gm_cell's load lines (vbp, vbpc, vcmb) with its tail
+line vbnc.
+
+At the crossings with bcs passives and 3.0 V the reference then started
+40 to 50 ns after PD fell, because its idle start-up pull-up is weak, and
+the shot is shortest there. vbnc was left 28 mV short at the end of the
+shot and crept in through its filter for 0.9 us at ss_hot_bcs. A second
+pull-up on the start-up node, on during the shot only, starts the
+reference within 20 ns, and a wider switch carries vbp. Every line now
+settles within 0.23 us of PD falling and the load lines 19 to 52 ns ahead
+of vbnc, at the five corners and the fifteen crossings (bias_gen bench,
+schematic, commit 0864935).
