@@ -357,20 +357,6 @@ schematic with the extraction's wire estimates, 1/Q then lies within
 -0.016 to +0.021 over the five corners and the five crossings of process,
 passives and supply (commit ee6864a).
 
-32. The lead on the extraction
-==============================
-
-Drawn with the lead's PMOS at 7.2 um, the extracted inductor gave 1/Q of
-0.026 to 0.034 at 18 MHz, outside the window at every corner (port bench,
-commit ad6ea7e). The sign-off simulates extracted devices with the kit's
-post-layout setting, which leaves out the model's own fringe capacitance,
-and Magic extracts much less in its place, about 0.2 fF against 1.2 fF on a
-10 um finger. At X that removed more lag than the drawn wiring added: on
-the schematic the setting alone moved 1/Q at tt from -0.013 to +0.022. The
-lead's PMOS are now 5 um long, and the extracted 1/Q lies within -0.015
-and +0.009 at the five corners and codes 0, 3 and 7 (``make signoff``,
-commit b73c6c7).
-
 30. gm_cell HD3 at ff_hot
 =========================
 
@@ -407,3 +393,17 @@ reference within 20 ns, and a wider switch carries vbp. Every line now
 settles within 0.23 us of PD falling and the load lines 19 to 52 ns ahead
 of vbnc, at the five corners and the fifteen crossings (bias_gen bench,
 schematic, commit 0864935).
+
+32. The lead on the extraction
+==============================
+
+Drawn with the lead's PMOS at 7.2 um, the extracted inductor gave 1/Q of
+0.026 to 0.034 at 18 MHz, outside the window at every corner (port bench,
+commit ad6ea7e). The sign-off simulates extracted devices with the kit's
+post-layout setting, which leaves out the model's own fringe capacitance,
+and Magic extracts much less in its place, about 0.2 fF against 1.2 fF on a
+10 um finger. At X that removed more lag than the drawn wiring added: on
+the schematic the setting alone moved 1/Q at tt from -0.013 to +0.022. The
+lead's PMOS are now 5 um long, and the extracted 1/Q lies within -0.015
+and +0.009 at the five corners and codes 0, 3 and 7 (``make signoff``,
+commit b73c6c7).
