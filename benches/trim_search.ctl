@@ -9,8 +9,10 @@
 * Every code runs in this one session, so a mismatch sample keeps its die.
 *
 * Each code's operating point is a Newton solution from the nodesets that
-* the filter benches write from a settled run at code 3 (fixture.py). A
-* deck run without them falls back to the 3 us transient operating point.
+* the filter benches write from a settled run at code 3 (fixture.py), with
+* gmin and source stepping behind it: a transient operating point from the
+* nodesets fails, so it is the last resort. A deck run without nodesets
+* falls back to the 3 us transient operating point.
 * The corner's own operating point stays the 3 us transient one of the
 * [spice] init, from rest, so the benches' figures are those of a search
 * that took a transient operating point for every code.
@@ -27,7 +29,7 @@ alterparam vdd=3.3
 alterparam seeded=1
 reset
 option temp=27
-optran 1 0 0 2n 3u 0
+optran 1 1 1 2n 3u 0
 
 repeat 3
   * a code already run gives the same estimate again

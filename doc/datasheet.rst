@@ -584,46 +584,48 @@ output sinks took a fixed cascode bias.
 9. Blocks
 =========
 
-The block figures below were made by ``signoff sim signoff/ladder.toml
-BLOCK --corner CORNER``, one block and corner per run, at commit a8562a1, on
-schematic netlists. The records run repeated the gm_cell figures as they
-stand. The sf_buf bench has since taken its bias from a bias_gen, as in
-the filter, and its rows are those of the records run. The gm_cell figures
-are those of a lone cell with its inputs driven through 1 kohm and its
-outputs held at 1.65 V, and its local loop is measured by the gm_loop
-bench.
+The block figures below were made by ``signoff sim
+crossings/ladder.crossings.toml BLOCK --corner CORNER`` at commit 9a2c83e,
+on schematic netlists with the wire estimates of the drawn cell. The
+gm_cell figures are those of a lone cell with its inputs driven through
+1 kohm and its outputs held at 1.65 V, and its local loop is measured by
+the gm_loop bench. The sf_buf bench takes its bias from a bias_gen, as in
+the filter.
 
 ====================================  =======  ======  ======  =======  =======  ======
 Figure                                Unit     tt      ss_hot  ss_cold  ff_cold  ff_hot
 ====================================  =======  ======  ======  =======  =======  ======
-gm_cell Gm at 1 MHz                   uS       500.9   434.9   464.6    567.1    522.7
-gm_cell output resistance             kohm     3714    2999    4601     3840     2522
-gm_cell output capacitance            fF       34.1    35.5    34.6     33.2     34.1
-gm_cell input capacitance             fF       51.7    53.1    48.8     51.0     56.4
-gm_cell output noise at 5 MHz         pA/rtHz  7.17    7.67    6.16     6.75     8.31
-gm_cell input noise at 5 MHz          nV/rtHz  11.6    14.5    10.7     9.57     13.1
-gm_cell HD3, 150 mVpp at 5 MHz        dBc      -58.7   -54.5   -62.9    -58.3    -47.3
-gm_cell supply current                mA       0.558   0.557   0.536    0.561    0.581
-gm_cell local loop unity gain         MHz      368     295     389      425      308
-gm_cell local loop phase margin       deg      66.5    69.5    63.5     65.4     73.7
-bias_gen supply current               uA       283     282     274      285      292
-bias_gen vbp settling to 1%           ns       1380    2432    2905     1194     1158
-bias_gen other lines settling to 1%   ns       112     149     134      96       109
+gm_cell Gm at 1 MHz                   uS       504.7   443.5   461.7    570.9    544.2
+gm_cell output resistance             kohm     4802    4093    5393     4731     3765
+gm_cell output capacitance            fF       36.0    37.5    36.5     35.1     36.0
+gm_cell input capacitance             fF       50.8    51.5    51.9     49.7     50.1
+gm_cell output noise at 5 MHz         pA/rtHz  7.50    8.06    6.19     7.14     9.21
+gm_cell input noise at 5 MHz          nV/rtHz  11.8    14.7    10.8     9.73     13.2
+gm_cell HD3, 150 mVpp at 5 MHz        dBc      -61.2   -62.1   -56.6    -60.7    -57.5
+gm_cell supply current                mA       0.556   0.574   0.412    0.583    0.795
+gm_cell local loop unity gain         MHz      329     284     300      377      341
+gm_cell local loop phase margin       deg      65.7    67.1    65.9     64.4     67.6
+bias_gen supply current               uA       362     371     298      375      468
+bias_gen slowest line settling to 1%  ns       173     227     192      142      168
+bias_gen load lines ahead of vbnc     ns       36      37      39       37       32
 sf_buf gain at 1 MHz                  dB       -1.53   -1.69   -1.55    -1.44    -1.56
-sf_buf bandwidth with 2 pF            MHz      364     290     404      433      309
+sf_buf bandwidth with 2 pF            MHz      363     290     401      431      309
 sf_buf input capacitance              fF       49.2    50.0    49.0     48.7     49.7
-sf_buf input noise at 5 MHz           nV/rtHz  3.33    4.06    2.73     2.87     4.28
-sf_buf output level, 1.65 V in        V        0.761   0.707   0.686    0.824    0.843
-sf_buf supply current                 uA       403     395     391      412      414
+sf_buf input noise at 5 MHz           nV/rtHz  3.33    4.07    2.73     2.88     4.29
+sf_buf output level, 1.65 V in        V        0.761   0.707   0.687    0.825    0.843
+sf_buf supply current                 uA       400     395     387      407      414
 trim_cap CL at code 3                 pF       6.96    7.65    7.65     6.27     6.27
 ====================================  =======  ======  ======  =======  =======  ======
 
 A lone gm_cell meets the architecture's targets for Gm at tt, output
-resistance, output capacitance and loop phase margin, but its HD3 misses
--60 dBc at every corner except ss_cold. The filter's HD3 stays far inside
-its row, because the ladder nodes swing only about 40 mV peak per side. The
-X-source bias line vbp is slow to settle, because of its rppd degeneration
-and line filter, but the wake and start rows are met at every corner.
+resistance, output capacitance and loop phase margin. Its HD3 is -55 dBc
+or better at every corner and crossing (-56.2 dBc at ss_cold with 1.5 V of
+input common mode, the worst), but it misses the architecture's -60 dBc at
+ss_cold and ff_hot. The filter's HD3 stays far inside its row, because the
+ladder nodes swing only about 40 mV peak per side. Its currents, and so its
+supply current, follow the transconductance reference: 0.41 mA at ss_cold
+against 0.80 mA at ff_hot. Its output noise is about twice the
+architecture's 4 pA/rtHz for cell B, as before the reference.
 
 10. Layout
 ==========
@@ -835,17 +837,19 @@ margin.
 12. Open rows
 =============
 
-Every row of the specification is built. The items below are open and
-stand in the pending list with their figures.
+Every row of the specification is built, and the pending list holds one
+item: signoff's results table labels the response rows and model_f3db
+schematic although they run the extracted inductor. The following are
+below the plan's targets without being rows, and are not in the pending
+list:
 
-* The inductor's Q at 18 MHz is negative at ff_hot and at three crossings,
-  after three leads were tried.
-* The wiring of pair C is 57 fF per node against the 50 fF that the layout
-  plan allows.
-* gm_cell's schematic wire loads are below the extraction on its inner
-  nets, which the lone-cell benches still use.
-* The vbp line settles after the tail line.
-* A lone gm_cell's HD3 misses the architecture's -60 dBc at four corners.
-* bias_gen's vdd/2 divider still draws 3.3 uA and feeds nothing.
-* signoff's results table labels the response rows and model_f3db
-  schematic although they run the extracted inductor.
+* The input-referred noise at ss_hot is 192.1 uVrms (extracted), within
+  the 200 uVrms row but above the 181.2 uVrms of the design before the
+  reference and the plan's 150 uVrms target. A lone cell's outputs carry
+  about twice the plan's 4 pA/rtHz.
+* A lone gm_cell's HD3 misses the architecture's -60 dBc at ss_cold and
+  ff_hot (-56.6 and -57.5 dBc), though it is -55 dBc or better at every
+  corner and crossing.
+* The supply current at 3.3 V and 27 C follows the reference: 3.98 mA with
+  the fast process, and about 4.1 mA would follow with slow MOS and bcs
+  passives, a crossing, against the plan's 4 mA.

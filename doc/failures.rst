@@ -407,3 +407,17 @@ the schematic the setting alone moved 1/Q at tt from -0.013 to +0.022. The
 lead's PMOS are now 5 um long, and the extracted 1/Q lies within -0.015
 and +0.009 at the five corners and codes 0, 3 and 7 (``make signoff``,
 commit b73c6c7).
+
+33. A trim search without a fallback
+====================================
+
+At the crossing tt_cm1v5 every filter bench stopped: the trim search's
+Newton solution for code 4, from the nodesets of the settled run at
+code 3, ended in NaN, and its fallback, a transient operating point,
+started from those nodesets and stopped with "timestep too small", as in
+section 27. The reference's loop in bias_gen is new since the search was
+made cheaper. The search now lets ngspice try gmin and source stepping
+after Newton and before the transient: code 4 then converged (22.57 MHz),
+and the four benches at tt_cm1v5 ran (commit fcb2ab0 and later). Where
+Newton converges at once, nothing changes: ac at tt gave the same
+figures.
