@@ -418,6 +418,6 @@ started from those nodesets and stopped with "timestep too small", as in
 section 27. The reference's loop in bias_gen is new since the search was
 made cheaper. The search now lets ngspice try gmin and source stepping
 after Newton and before the transient: code 4 then converged (22.57 MHz),
-and the four benches at tt_cm1v5 ran (commit fcb2ab0 and later). Where
+and the four benches at tt_cm1v5 ran (commit b27bef2). Where
 Newton converges at once, nothing changes: ac at tt gave the same
 figures.
