@@ -169,7 +169,11 @@ xcm      vcmb   vdd    cap_cmim w=26u l=26u
 xmi1p    pdb    pd     vdd    vdd  sg13_hv_pmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmi1n    pdb    pd     vss    vss  sg13_hv_nmos w=1u  l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-xrd      pdb    dly    vss    rppd w=0.5u l=471u
+* delay line charged by the reference, so that at power-on the shot ends
+* only after the reference has run for its length
+xrdc     vdd    dcs    vss    rppd w=0.5u l=38u
+xmdc     dly    traw   dcs    vdd  sg13_hv_pmos w=6u   l=1u   as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xkdl     dly    pd     vss    vss  sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcd      dly    vss    cap_cmim w=32u l=32u
 
 xmi2p    dlyb   dly    vdd    vdd  sg13_hv_pmos w=2u  l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -240,50 +240,57 @@ CMFB phase margin          deg    58.2    61.5    61.4     54.9     55.0    at l
 The worst corner for noise is ss_hot. ``make noise-split CORNER=ss_hot``
 integrates each device's noise from 1 to 20 MHz, refers it to the input
 with the 1 MHz gain and groups it by block. The following table gives the
-blocks, from the run at commit 8c6b69e (schematic, 182.05 uVrms in all) and
-from the run with the drawn inductor's extraction at commit 68b7ffe
-(181.17 uVrms in all). Each line but lpf_top's is one of two equal
-halves.
+blocks, from the schematic run at commit 056c5ec (192.02 uVrms in all),
+from the run with the drawn inductor's extraction at commit 79aff8a
+(192.11 uVrms in all), and from the schematic run of the design before the
+transconductance reference (182.05 uVrms, commit 8c6b69e). Each line but
+lpf_top's is one of two equal halves.
 
-=============================  ============  ==========  ==========
-Block                          Cell          Schematic   Extracted
-=============================  ============  ==========  ==========
-xdut.xl2_p.xcell_b             gm_cell       86.6 uV     117.0 uV
-xdut.xl2_p.xcell_a             gm_cell       79.7 uV     (with B)
-xdut (RS, RL, vcm divider)     lpf_top       59.4 uV     59.4 uV
-xdut.xbuf_p                    sf_buf        30.5 uV     30.5 uV
-xdut.xl2_p.xcmfb               cmfb_amp      1.2 uV      (with B)
-=============================  ============  ==========  ==========
+=============================  ============  ==========  ==========  ==========
+Block                          Cell          Schematic   Extracted   Before
+=============================  ============  ==========  ==========  ==========
+xdut.xl2_p.xcell_b             gm_cell       91.7 uV     125.3 uV    86.6 uV
+xdut.xl2_p.xcell_a             gm_cell       85.3 uV     (with B)    79.7 uV
+xdut (RS, RL)                  lpf_top       60.0 uV     60.2 uV     59.4 uV
+xdut.xbuf_p                    sf_buf        30.5 uV     30.5 uV     30.5 uV
+xdut.xl2_p.xcmfb               cmfb_amp      2.0 uV      (with B)    1.2 uV
+=============================  ============  ==========  ==========  ==========
 
-In the extracted run the whole inductor is one block, so its 117.0 uVrms
+In the extracted run the whole inductor is one block, so its 125.3 uVrms
 holds cells A and B and the CMFB. The largest single devices in the
 schematic run are the following (uVrms at the input, each one of a pair).
 
 ==================================  ============  =====
 Device                              Kind          uVrms
 ==================================  ============  =====
-xdut.xrl (RL)                       rppd          41.9
-xdut.xl2_p.xcell_a.xcell.xrg        rppd          41.6
-xdut.xrs_p (RS)                     rppd          29.8
-xdut.xl2_p.xcell_b.xcell.xfn.xm3    sg13_hv_pmos  28.9
-xdut.xl2_p.xcell_b.xcell.xfp.xm3    sg13_hv_pmos  28.2
-xdut.xl2_p.xcell_b.xcell.xfn.xm2    sg13_hv_pmos  28.1
-xdut.xl2_p.xcell_b.xcell.xfp.xm2    sg13_hv_pmos  27.7
-xdut.xl2_p.xcell_a.xcell.xfp.xm1    sg13_hv_nmos  27.0
+xdut.xl2_p.xcell_a.xcell.xrg        rppd          44.0
+xdut.xrl (RL)                       rppd          42.4
+xdut.xrs_p (RS)                     rppd          30.0
+xdut.xl2_p.xcell_b.xcell.xfn.xm3    sg13_hv_pmos  29.5
+xdut.xl2_p.xcell_b.xcell.xfp.xm3    sg13_hv_pmos  29.2
+xdut.xl2_p.xcell_b.xcell.xfp.xm2    sg13_hv_pmos  28.9
+xdut.xl2_p.xcell_b.xcell.xfn.xm2    sg13_hv_pmos  28.8
+xdut.xl2_p.xcell_a.xcell.xfp.xm1    sg13_hv_nmos  28.2
+xdut.xl2_p.xcell_b.xcell.xrg        rppd          28.0
 xdut.xbuf_p.xfol                    sg13_hv_nmos  26.5
-xdut.xl2_p.xcell_b.xcell.xrg        rppd          24.4
 ==================================  ============  =====
 
-Cell B's M2 and M3 and cell A's degeneration resistor lead, because cell
-B's common-mode output noise reaches both ladder nodes of its half. The
-terminations are set by the ladder and cannot be reduced.
+Against the design before the reference, the noise rose by 10 uVrms at
+ss_hot. Most of the rise is the X sources' rppd, whose degeneration fell
+from 0.45 to 0.35 V for headroom at ff_hot (about 55 uVrms of the total,
+from 46), and the degeneration resistors of both cells (cell A's from
+41.4 to 44.0 uVrms, cell B's from 24.0 to 28.0). Cell B's M2 and M3 lead the transistors, because
+cell B's common-mode output noise reaches both ladder nodes of its half.
+The terminations are set by the ladder and cannot be reduced.
 
 The model (section 7) gives each source's share through its own transfer
 functions, from the gm_cell bench's output noise (split into the share
 that Gm times the input noise accounts for and the common rest), sf_buf's
 input noise and the thermal noise of RS, the source and RL. Its shares
 are listed below (model, the records run, both halves together), beside
-the transistors' totals of section 4 (extracted).
+the transistors' totals of that run (extracted). Both belong to the design
+before the transconductance reference and were not made again; the
+transistors now give the totals of section 4.
 
 =================  =====  ======  =======  =======  ======
 Source, uVrms      tt     ss_hot  ss_cold  ff_cold  ff_hot

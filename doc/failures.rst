@@ -421,3 +421,20 @@ after Newton and before the transient: code 4 then converged (22.57 MHz),
 and the four benches at tt_cm1v5 ran (commit b27bef2). Where
 Newton converges at once, nothing changes: ac at tt gave the same
 figures.
+
+34. Power-on with the reference
+===============================
+
+At power-on, with the supply ramped from 0 V in 1 us and PD low, pair C sat
+55 mV below its reference 1 us after the supply was up at ss_cold_bcs, and
+21 mV at ss_hot_bcs (cmfb_start, crossings, commit 5487246). The one-shot
+that bypasses the line filters ran while the supply was still rising, from
+its RC delay fed by pdb, and ended at 0.6 us, while the reference could
+start only once the supply passed about 1.3 V, at 0.42 us. The lines then
+settled through their filters, which take about 1 us. The delay capacitor
+is now charged by a copy of the reference's current and reset by PD, so
+the shot ends a fixed charge after the reference runs: 0.30 to 0.61 us
+after PD falls over the corners and crossings, and at power-on after the
+reference has started. The power-on error is then 1.5 mV at ss_cold_bcs
+and 16.0 mV at ss_hot_bcs (schematic blocks, extracted inductor).
+
