@@ -25,7 +25,8 @@ block benches at the corner), and names the run that made it.
 
 The model, mismatch, spectra and plot figures come from one run of ``make
 -j2 mismatch spectra plots JOBS=3`` on a clean clone at commit 2583950,
-called the records run below. It ran the model bench at every corner, the
+called the records run below, which is of the design before the
+transconductance reference (section 3.3). It ran the model bench at every corner, the
 block benches' mismatch samples, the hd3 bench at three levels, the
 two_tone bench at two levels and the noise and wake benches for the
 plots.
@@ -42,7 +43,7 @@ Pin           Direction  Level               Description
 ============  =========  ==================  =================================================
 INP, INN      input      1.65 V common mode  from a 100 ohm differential source
 OUTP, OUTN    output     0.69 to 0.84 V      into the ADC's 2 pF per side
-IBIAS         input      about 1.05 V        20 uA into the pin; sunk to VSS in power-down
+IBIAS         input      about 1.05 V        20 uA into the pin, biases the followers; sunk to VSS in power-down
 PD            input      0 or VDD            high powers the filter down
 TRIM2..TRIM0  input      0 or VDD, static    trim code 0 to 7; a higher code lowers the corner
 VDD, VSS      supply     3.0 to 3.6 V        the single supply
@@ -153,8 +154,10 @@ PD high pulls every bias line to its rail and closes switches from N1 to N2
 and to both nodes of pair C in each floating inductor, so that N2 keeps a DC
 level and the CMFB starts near its final level. After PD falls, bias_gen
 starts its transconductance reference, with a second start-up pull-up that
-acts during the shot, and drives its lines from a faster replica for about
-0.25 us. gm_cell's load lines (vbp, vbpc, vcmb) settle ahead of its tail
+acts during the shot, and drives its lines from a faster replica for 0.30
+to 0.61 us. The shot's delay capacitor is charged by a copy of the
+reference's current, so at power-on the shot ends only after the reference
+has run, whatever the supply ramp. gm_cell's load lines (vbp, vbpc, vcmb) settle ahead of its tail
 line (vbnc), and every line within 0.23 us, at the five corners and the
 crossings (bias_gen bench, schematic). The holds open
 only once a replica of one tail unit outruns 0.8 of an X-source unit, that
@@ -322,6 +325,11 @@ transistors rise.
 6. Distortion
 =============
 
+The records runs of this section (``make hd3-levels``, ``make two-tone``
+and ``make spectra``) belong to the design before the transconductance
+reference and were not made again. At 300 mVpp the filter now gives
+-75.7 to -80.8 dBc at the five corners (section 4).
+
 6.1 HD3 against level
 ---------------------
 
@@ -397,6 +405,11 @@ model's lines as dots).
 
 7. Model
 ========
+
+The model's row, model_f3db, runs in CI and gives 1.19 to 1.45% at the
+five corners (section 4). The records runs of sections 7.2 to 7.4
+(``make model-runs`` and ``make mismatch``) belong to the design before
+the transconductance reference and were not made again.
 
 7.1 Structure
 -------------
@@ -545,48 +558,55 @@ spreads 0.79 MHz from least to most, against 0.40 MHz over the ten ac
 samples, so the Gm spread that each cell's own bias_gen adds makes the
 model's draw somewhat wider than the transistors'.
 
-8. Crossings
-============
+8. Crossings and mismatch
+=========================
 
 The crossings of the ranges were run by ``make crossings`` at commit
-a8562a1, before the inductor was drawn, on schematic netlists with the
-estimated wire loads. They pair fast MOS with 125 C and 3.0 V, slow MOS with
-low rppd and cmim (bcs) and fast MOS with high ones (wcs) at both ends of
-the temperature range, and input common modes of 1.5 and 1.8 V at the five
-corners. Each crossing picks its own trim code at 27 C. The results are
-listed in the following table.
+5487246, with the drawn inductor's extraction in the filter and port
+benches. They pair fast MOS with 125 C and 3.0 V, slow MOS with low rppd
+and cmim (bcs) and fast MOS with high ones (wcs) at both ends of the
+temperature range, and input common modes of 1.5 and 1.8 V at the five
+corners. Each crossing picks its own trim code at 27 C. The filter benches
+at tt_cm1v5 were run again at commit b27bef2, after the trim search's
+fallback was mended (Design failures and their fixes, section 33), and the
+common-mode start at every crossing at commit 5cbf68c, after the power-on
+shot was mended (section 34). The results are listed in the following
+table.
 
-=============  ====  ======  ======  =======  =====  ======  =====  =====  =====  ======  ======
-Crossing       Code  f3db    Ripple  Atten40  Gain   HD3     Noise  gm PM  CM PM  L err   Q
-                     MHz     dB      dB       dB     dBc     uVrms  deg    deg    %       18 MHz
-=============  ====  ======  ======  =======  =====  ======  =====  =====  =====  ======  ======
-ff_hot_3v0     6     23.08   0.383   22.65    -7.58  -63.3   171.5  74.2   56.5   3.29    -23
-ss_cold_bcs    6     24.20   0.141   27.09    -7.56  -76.4   123.6  67.0   57.0   3.08    -770
-ss_hot_bcs     6     23.14   0.397   22.74    -7.69  -69.5   172.3  73.0   58.0   3.15    -23
-ff_cold_wcs    0     25.44   0.459   27.53    -7.41  -82.6   133.3  62.6   59.0   2.52    17
-ff_hot_wcs     0     23.53   0.149   24.99    -7.55  -65.5   184.5  74.7   59.6   2.98    212
-tt_cm1v5       3     23.74   0.219   26.37    -7.58  -77.8   148.9  66.3   58.2   2.76    56
-tt_cm1v8       3     23.81   0.208   26.50    -7.48  -77.5   148.7  66.7   58.2   2.76    59
-ss_hot_cm1v5   0     24.15   0.180   27.65    -7.75  -73.2   182.0  69.2   61.4   2.60    61
-ss_hot_cm1v8   0     24.15   0.175   27.54    -7.60  -72.9   181.9  69.7   61.4   2.62    62
-ss_cold_cm1v5  0     25.12   0.425   28.71    -7.59  -85.2   133.9  63.2   60.6   2.57    19
-ss_cold_cm1v8  0     25.14   0.417   28.88    -7.49  -83.3   134.0  63.7   60.6   2.55    19
-ff_cold_cm1v5  6     24.60   0.181   29.13    -7.48  -78.1   122.1  65.2   55.2   3.02    125
-ff_cold_cm1v8  6     24.67   0.182   29.37    -7.40  -77.9   122.0  65.6   55.2   3.02    139
-ff_hot_cm1v5   6     23.13   0.346   22.95    -7.62  -63.5   170.9  73.6   56.0   3.19    -27
-ff_hot_cm1v8   6     23.25   0.359   23.07    -7.51  -63.9   170.1  73.8   56.0   3.26    -26
-=============  ====  ======  ======  =======  =====  ======  =====  =====  =====  ======  ======
+=============  ====  ======  ======  =======  =====  ======  =====  =====  =====  =====  =====  ======================
+Crossing       Code  f3db    Ripple  Atten40  Gain   HD3     Noise  gm PM  CM PM  CM     L err  1/Q at 18 MHz
+                     MHz     dB      dB       dB     dBc     uVrms  deg    deg    mV     %      codes 0, 3 and 7
+=============  ====  ======  ======  =======  =====  ======  =====  =====  =====  =====  =====  ======================
+ff_hot_3v0     6      23.69   0.172    25.17  -7.58   -76.1  170.9   68.2   55.7   7.48   3.87  -0.0118  -0.0106  -0.0098
+ss_cold_bcs    6      24.58   0.179    27.66  -7.55   -78.7  125.2   66.2   56.7   2.02   3.84  -0.0095  -0.0088  -0.0084
+ss_hot_bcs     6      23.70   0.210    24.92  -7.69   -82.7  172.8   67.5   56.9  16.02   3.85  -0.0183  -0.0170  -0.0161
+ff_cold_wcs    1      24.03   0.186    26.51  -7.41   -78.3  136.3   64.0   59.8  15.31   3.14  +0.0165  +0.0172  +0.0175
+ff_hot_wcs     1      23.09   0.142    23.85  -7.52   -76.3  188.6   66.6   59.9   1.47   3.17  +0.0026  +0.0039  +0.0048
+tt_cm1v5       3      24.23   0.146    26.80  -7.57   -80.9  150.7   65.5   58.2   3.71   3.44  -0.0005  +0.0004  +0.0009
+tt_cm1v8       3      24.31   0.147    26.97  -7.48   -80.3  150.4   65.8   58.2   1.19   3.44  -0.0011  -0.0002  +0.0004
+ss_hot_cm1v5   1      23.03   0.195    23.20  -7.75   -82.2  191.9   66.8   61.5   4.73   3.22  -0.0152  -0.0136  -0.0125
+ss_hot_cm1v8   1      23.00   0.196    23.08  -7.60   -79.7  191.9   67.2   61.5   0.49   3.21  -0.0152  -0.0135  -0.0123
+ss_cold_cm1v5  1      23.82   0.148    24.98  -7.58   -76.0  138.9   65.7   61.4   5.78   3.21  -0.0053  -0.0045  -0.0041
+ss_cold_cm1v8  1      23.87   0.152    25.08  -7.49   -75.7  138.7   66.0   61.4   1.60   3.20  -0.0060  -0.0052  -0.0047
+ff_cold_cm1v5  6      24.77   0.186    29.86  -7.48   -80.9  123.3   64.3   54.9   3.14   3.78  +0.0084  +0.0089  +0.0092
+ff_cold_cm1v8  6      24.86   0.188    30.18  -7.40   -80.7  123.1   64.6   54.9   1.73   3.77  +0.0078  +0.0084  +0.0087
+ff_hot_cm1v5   6      23.76   0.144    25.70  -7.61   -76.1  170.5   67.4   55.0   4.83   3.79  -0.0051  -0.0042  -0.0036
+ff_hot_cm1v8   6      23.82   0.146    25.76  -7.50   -76.3  170.2   67.7   55.0   1.61   3.81  -0.0054  -0.0043  -0.0036
+=============  ====  ======  ======  =======  =====  ======  =====  =====  =====  =====  =====  ======================
 
-Every row of the specification is met at every crossing, with Q at code 3
-given for reference. The CMFB common-mode error 1 us after enable is 1.6 to
-13.6 mV at twelve crossings, the worst being the power-on start at
-ss_cold_bcs. At ff_hot_wcs, ff_hot_cm1v5 and ff_hot_cm1v8 the start from VSS
-of that run found no solution at its first time point. After the start
-bench was mended (commit 55df08b) ``signoff sim
-crossings/ladder.crossings.toml cmfb_start`` gave 5.78, 0.83 and 3.29 mV
-there, with the drawn inductor's extraction. A lone gm_cell's Gm moves 0.2%
-between 1.5 and 1.8 V of input common mode at tt, against 1.1% before the
-output sinks took a fixed cascode bias.
+Every row is met at every crossing. The inductor's 1/Q lies within -0.0183
+(ss_hot_bcs, code 0) and +0.0175 (ff_cold_wcs, code 7), so |Q| is at least
+54. The ends are the crossings of process against passives, where the
+lead's cmim remainder and rppd and the loop's MOS capacitance move apart.
+
+Over forty mismatch samples at ss_cold (``make ripple-mismatch``, commit
+79aff8a, extracted) the ripple lies within 0.126 and 0.284 dB, the -3 dB
+frequency within 23.54 and 24.04 MHz and the attenuation at 40 MHz within
+24.12 and 26.00 dB. Before the transconductance reference the ripple at
+ss_cold was 0.453 dB, and 0.565 dB at the worst of ten samples. Over ten
+mismatch samples at tt (``make q-mismatch``, commit 5487246, extracted,
+each sample with its own bias_gen) the inductor's 1/Q lies within -0.0083
+and +0.0067 at codes 0, 3 and 7.
 
 9. Blocks
 =========

@@ -390,7 +390,7 @@ the shot is shortest there. vbnc was left 28 mV short at the end of the
 shot and crept in through its filter for 0.9 us at ss_hot_bcs. A second
 pull-up on the start-up node, on during the shot only, starts the
 reference within 20 ns, and a wider switch carries vbp. Every line now
-settles within 0.23 us of PD falling and the load lines 19 to 52 ns ahead
+settles within 0.23 us of PD falling and the load lines 18 to 52 ns ahead
 of vbnc, at the five corners and the fifteen crossings (bias_gen bench,
 schematic, commit 0864935).
 
