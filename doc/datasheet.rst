@@ -174,8 +174,9 @@ figure (extracted, the records run).
 
 The figures below are extracted: every filter bench ran the drawn
 inductor's extraction in both halves, with schematic netlists of the other
-blocks. They come from ``make signoff`` (``signoff run`` on both
-configurations) at commit b73c6c7, which ended SIGNOFF PASS on both. Each
+blocks. They come from the CI run of commit 893c6ae on a clean clone
+(``signoff run`` on both configurations, section 11.3), which ended
+SIGNOFF PASS on both. Each
 response figure is at the trim code that the 27 C search picked for that
 process.
 
@@ -184,17 +185,17 @@ Row                                   Unit   tt      ss_hot  ss_cold  ff_cold  f
 ====================================  =====  ======  ======  =======  =======  ======  ============
 Trim code                                    3       1       1        6        6
 -3 dB frequency                       MHz    24.27   22.98   23.85    24.82    23.78   21.6 to 26.4
-Passband ripple to 18 MHz             dB     0.147   0.194   0.151    0.187    0.145   at most 0.6
+Passband ripple to 18 MHz             dB     0.147   0.195   0.152    0.187    0.144   at most 0.6
 Attenuation at 40 MHz                 dB     26.89   23.07   25.04    30.05    25.69   at least 17
 Gain at 1 MHz                         dB     -7.52   -7.66   -7.53    -7.44    -7.55   at least -10
 HD3, 5 MHz, 300 mVpp                  dBc    -80.5   -80.1   -75.7    -80.8    -76.2   at most -40
-Input-referred noise, 1 to 20 MHz     uVrms  150.6   192.1   138.8    123.2    170.5   at most 200
+Input-referred noise, 1 to 20 MHz     uVrms  150.6   192.1   138.7    123.2    170.5   at most 200
 Wake error at 1.5 us                  dB     <0.001  <0.001  <0.001   <0.001   <0.001  at most 0.5
-CMFB common-mode error 1 us after PD  mV     3.23    6.36    3.43     2.84     6.39    at most 20
-Inductance against C/Gm^2 at 5 MHz    %      3.43    3.20    3.19     3.77     3.78    at most 5
-Inductor 1/Q at 18 MHz, code 0               -0.0007 -0.0149 -0.0055  0.0081   -0.0050 -0.02 to 0.02
-Inductor 1/Q at 18 MHz, code 3               0.0002  -0.0132 -0.0047  0.0087   -0.0041 -0.02 to 0.02
-Inductor 1/Q at 18 MHz, code 7               0.0007  -0.0121 -0.0043  0.0090   -0.0035 -0.02 to 0.02
+CMFB common-mode error 1 us after PD  mV     2.36    2.17    3.47     2.79     2.90    at most 20
+Inductance against C/Gm^2 at 5 MHz    %      3.44    3.20    3.20     3.77     3.78    at most 5
+Inductor 1/Q at 18 MHz, code 0               -0.0008 -0.0149 -0.0056  0.0081   -0.0050 -0.02 to 0.02
+Inductor 1/Q at 18 MHz, code 3               0.0002  -0.0132 -0.0048  0.0087   -0.0041 -0.02 to 0.02
+Inductor 1/Q at 18 MHz, code 7               0.0007  -0.0121 -0.0044  0.0090   -0.0035 -0.02 to 0.02
 Model -3 dB frequency error           %      1.45    1.19    1.37     1.45     1.27    at most 3
 ====================================  =====  ======  ======  =======  =======  ======  ============
 

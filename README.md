@@ -50,8 +50,9 @@ The blocks are hand-written SPICE subcircuits in `circuits/`.
 
 The figures below are at tt (27 C, 3.3 V) and at the trim code that the 27 C
 search picked (code 3). The filter figures are extracted: they come from
-the drawn inductor's extraction in both halves, made by `make signoff` at
-commit b73c6c7, which ended SIGNOFF PASS on both configurations. The loop
+the drawn inductor's extraction in both halves, made by the CI run of
+commit 893c6ae on a clean clone, which ended SIGNOFF PASS on both
+configurations. The loop
 margins are schematic figures, because their benches do not include the
 drawn inductor. The datasheet in doc/ gives every corner, the mismatch
 spread and the crossings.
@@ -68,14 +69,14 @@ spread and the crossings.
 | Supply current at 3.3 V, 27 C | at most 6.5 mA | 3.57 mA | met, extracted |
 | Local loop phase margin | at least 45 deg | 65.7 deg | met, schematic |
 | CMFB phase margin | at least 45 deg | 58.2 deg | met, schematic |
-| CMFB common-mode error 1 us after enable | at most 20 mV | 3.23 mV | met, extracted |
-| Inductance against C/Gm^2 at 5 MHz | at most 5% | 3.43% | met, extracted |
+| CMFB common-mode error 1 us after enable | at most 20 mV | 2.36 mV | met, extracted |
+| Inductance against C/Gm^2 at 5 MHz | at most 5% | 3.44% | met, extracted |
 | Inductor 1/Q at 18 MHz, codes 0, 3 and 7 (the project's own) | -0.02 to 0.02 | -0.0007 to 0.0007 | met, extracted |
 | Model -3 dB frequency against the transistors | at most 3% | 1.45% | met, model against extracted |
 
 The model row compares the model with the transistors (extracted) at the
 searched code and at code 7. Every other corner meets the same rows, with
-the worst noise 192.1 uVrms at ss_hot, the worst ripple 0.194 dB at ss_hot
+the worst noise 192.1 uVrms at ss_hot, the worst ripple 0.195 dB at ss_hot
 and the inductor's 1/Q within -0.015 and +0.009 at every corner and code.
 The inductor's Q follows its local loops over process and temperature
 because every current of the gm_cells comes from a transconductance
