@@ -862,6 +862,22 @@ cmfb_start and model. Because a bench's CPU time drifts by up to 40% on
 this machine, the run leaves about a third of the 6,000 CPU-seconds as
 margin.
 
+With the transconductance reference and the redrawn inductor, ``time bash
+.ci/run`` on a clean clone of commit 893c6ae, with an empty HOME and CI
+set, passed in 17 min 11 s of wall time with 5,753 CPU-seconds of user
+time on 8 cores. The 226 tests passed, and both configurations ended
+SIGNOFF PASS: fl_ind with its lock comparison, DRC, LVS, extraction, its
+five rows and the layout fault, and the filter with its 18 rows and three
+faults. A paired run of the hd3 bench at tt on the commits before and
+after the reference took 80.9 and 81.6 CPU-seconds, so the rise against
+4,028 CPU-seconds comes mostly from this machine's speed at the time. The
+model and layout faults then aimed at rows of the typical corner
+(model_f3db_tt and inductance_tt), one run each in place of five. ``time bash .ci/run`` on a clean clone of
+commit d24e8b6 then passed in 14 min 24 s of wall time with 5,152
+CPU-seconds of user time on 8 cores, with the same 226 tests and both
+configurations at SIGNOFF PASS (19 rows for the filter, six for fl_ind);
+the faults took 60 and 75 s against 244 and 131 s.
+
 12. Open rows
 =============
 
