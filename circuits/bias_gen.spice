@@ -101,9 +101,10 @@ xrgd     gds    vss    vss    rppd w=2u l=47.5u
 * ----------------------------------------------------------------------------
 * Fast replica, on from pd falling until just after the shot
 * ----------------------------------------------------------------------------
-* Three times the units of the main diodes (six for vbpc, whose 0.4 V of
-* degeneration makes it the slowest line), at the same unit density, so the
-* replica lines land where the main ones settle. The NMOS feeds are switched
+* Three to nine times the units of the main diodes (six for vbpc, whose
+* 0.4 V of degeneration makes it slow, nine for vbp, the heaviest line), at
+* the same unit density, so the replica lines land where the main ones
+* settle. The NMOS feeds are switched
 * at their gates and the PMOS feeds at their drains, so that no switch drop
 * takes feed current.
 xsir     ibias  boost  ibrep  vss  sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
