@@ -46,8 +46,8 @@ xgmst    gg     gst    vss    vss  sg13_hv_nmos w=1u   l=2u   as=0.34p ad=0.34p 
 * PMOS unit diodes, four from the pin and two from the reference
 * ----------------------------------------------------------------------------
 * The feeds run at about 2.2 V drain against 1 V at the pin, which adds 4%
-* at tt, so their width is trimmed by that much. praw feeds vbn and vbsf,
-* traw feeds vbnc and vcmb.
+* at tt, so their width is trimmed by that much. praw feeds vbsf alone,
+* traw feeds vbnc, vcmb, vbn and the one-shot's delay.
 xmpf     praw   ibias  fps    vss  sg13_hv_nmos w=15.4u l=1u  as=5.24p ad=5.24p ps=31.5u pd=31.5u
 xrpf     fps    vss    vss    rppd w=4u l=19u
 xrpd     vdd    pds    vss    rppd w=4u l=19u
@@ -104,9 +104,8 @@ xrgd     gds    vss    vss    rppd w=2u l=47.5u
 * Three to nine times the units of the main diodes (six for vbpc, whose
 * 0.4 V of degeneration makes it slow, nine for vbp, the heaviest line), at
 * the same unit density, so the replica lines land where the main ones
-* settle. The NMOS feeds are switched
-* at their gates and the PMOS feeds at their drains, so that no switch drop
-* takes feed current.
+* settle. The NMOS feeds are switched at their gates and the PMOS feeds at
+* their drains, so that no switch drop takes feed current.
 xsir     ibias  boost  ibrep  vss  sg13_hv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xkir     ibrep  boostb vss    vss  sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
